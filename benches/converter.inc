@@ -1,0 +1,68 @@
+* Shared fixture of the whole-converter decks: supplies, references, clock and the converter
+* REF1 = 1.0667 V (Ctot1 + Cp1)/Ctot1 with Cp1 from the typical block run in benches/cp1.sp, REF2 = REF1/4
+.param ref1 = 1.0930
+.param ref2 = {ref1/4}
+.param vcm = 0.9
+.param lsb = {1.6/1024}
+
+* supplies
+vdda vdda 0 {vdd}
+vssa vssa 0 0
+vddd vddd 0 {vddd}
+vssd vssd 0 0
+
+* references through 10 ohm and 2 nH each
+vrp1 rp1s 0 {vcm + ref1/2}
+rrp1 rp1s rp1l 10
+lrp1 rp1l vrefp1 2n
+vrn1 rn1s 0 {vcm - ref1/2}
+rrn1 rn1s rn1l 10
+lrn1 rn1l vrefn1 2n
+vrp2 rp2s 0 {vcm + ref2/2}
+rrp2 rp2s rp2l 10
+lrp2 rp2l vrefp2 2n
+vrn2 rn2s 0 {vcm - ref2/2}
+rrn2 rn2s rn2l 10
+lrn2 rn2l vrefn2 2n
+vvcm vcms 0 {vcm}
+rvcm vcms vcml 10
+lvcm vcml vcm 2n
+
+* 100 MHz clock with 100 ps edges through 50 ohm; rising edges at 5 ns + n x 10 ns
+vclk clks 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
+rclk clks clk 50
+
+* control inputs through 1 kohm, static apart from RST_N
+vrst rsts 0 pwl(0 0 {trst} 0 {trst + 0.2n} {vddd})
+rrst rsts rst_n 1k
+vcal cals 0 0
+rcal cals cal_start 1k
+vtl tls 0 0
+rtl tls trim_load 1k
+vti tis 0 0
+rti0 tis ti0 1k
+rti1 tis ti1 1k
+rti2 tis ti2 1k
+rti3 tis ti3 1k
+rti4 tis ti4 1k
+rti5 tis ti5 1k
+rti6 tis ti6 1k
+rti7 tis ti7 1k
+rti8 tis ti8 1k
+rti9 tis ti9 1k
+rti10 tis ti10 1k
+rti11 tis ti11 1k
+
+* input through 50 ohm per side
+rinp inps inp 50
+rinn inns inn 50
+
+xadc vdda vssa vddd vssd inp inn vrefp1 vrefn1 vrefp2 vrefn2 vcm clk rst_n cal_start trim_load
++ ti11 ti10 ti9 ti8 ti7 ti6 ti5 ti4 ti3 ti2 ti1 ti0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid
++ st11 st10 st9 st8 st7 st6 st5 st4 st3 st2 st1 st0 trim_flag motnull_adc
+
+* output code as a voltage, 1 V per code, for the measurements only
+bcode code 0 v = (v(dout9) > {vddd/2})*512 + (v(dout8) > {vddd/2})*256 + (v(dout7) > {vddd/2})*128
++ + (v(dout6) > {vddd/2})*64 + (v(dout5) > {vddd/2})*32 + (v(dout4) > {vddd/2})*16 + (v(dout3) > {vddd/2})*8
++ + (v(dout2) > {vddd/2})*4 + (v(dout1) > {vddd/2})*2 + (v(dout0) > {vddd/2})

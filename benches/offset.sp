@@ -1,0 +1,50 @@
+Motnull offset: calibration, then a shorted input converted four times
+.include $ROOT/circuits/motnull_adc.spice
+.include $ROOT/benches/converter.inc
+.model motnull_seq d_cosim simulation="$ROOT/build/cosim/motnull_cosim.so" delay=1.5n
+
+.param trst = 52n
+.param tfirst = 2005n
+.param tframe = 200n
+.csparam tfirst = {tfirst}
+.csparam tframe = {tframe}
+
+* both inputs at VCM through their 50 ohm
+vinp inps 0 {vcm}
+vinn inns 0 {vcm}
+
+* stored OFFSET, the signed low six bits of STATUS
+boff offset 0 v = (v(st5) > {vddd/2})*(-32) + (v(st4) > {vddd/2})*16 + (v(st3) > {vddd/2})*8
++ + (v(st2) > {vddd/2})*4 + (v(st1) > {vddd/2})*2 + (v(st0) > {vddd/2})
+
+.control
+set num_threads=1
+save v(code) v(offset) v(xadc.aoutp) v(xadc.aoutn) v(xadc.trimp) v(xadc.trimn)
+tran 0.1n 3.05u
+* a shorted input lies on the edge between codes 511 and 512, so the offset is the mean code less 511.5
+let sum = 0
+let sumraw = 0
+let k = 1
+repeat 4
+  let tread = tfirst + k*tframe + 160n
+  meas tran got find v(code) at=$&tread
+  meas tran off find v(offset) at=$&tread
+  echo "conversion $&k: code $&got, stored offset $&off"
+  let sum = sum + got
+  let sumraw = sumraw + got + off
+  let k = k + 1
+end
+let cal_lsb = sum/4 - 511.5
+let raw_lsb = sumraw/4 - 511.5
+* analog nodes, so that mismatch samples differ in print
+let tres = tfirst - tframe - 5n
+meas tran vres find v(xadc.aoutp,xadc.aoutn) at=$&tres
+meas tran vtrim find v(xadc.trimp,xadc.trimn) at=$&tres
+let residue_mv = vres*1e3
+let trim_mv = vtrim*1e3
+echo "cal_lsb = $&cal_lsb"
+echo "raw_lsb = $&raw_lsb"
+echo "residue_mv = $&residue_mv"
+echo "trim_mv = $&trim_mv"
+.endc
+.end
