@@ -1,0 +1,111 @@
+* Residue amplifier: folded-cascode OTA, reset-type switched-capacitor CMFB, self-biased reference
+.subckt resamp topp topn outp outn vcm amp amp_b rstin rstin_b rst rst_b bias_ok vdda vssa
+
+* amplify switches
+xswap_n topp amp inp vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2.6 kohm at ss_cold into about 0.25 pF of gate, pole near 250 MHz
+xswap_p topp amp_b inp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ carries most of the conduction at VCM on ss_cold
+xswan_n topn amp inn vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as swap_n
+xswan_p topn amp_b inn vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as swap_p
+
+* input reset
+xswrip_n inp rstin vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 12 kohm at ss_cold is ample for the gate node, small for low injection
+xswrip_p inp rstin_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the NMOS to cancel its charge
+xswrin_n inn rstin vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as swrip_n
+xswrin_p inn rstin_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as swrip_p
+
+* output reset
+xswrop_n outp rst vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5.6 kohm at ss_cold, 11 ns into 2 pF against 115 ns of reset
+xswrop_p outp rst_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the NMOS to cancel its charge
+xswron_n outn rst vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as swrop_n
+xswron_p outn rst_b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as swrop_p
+
+* input pair
+* Eight separate 7.5 um fingers a side, for the common-centroid layout and one mismatch
+* draw each. Together they give 1.26 mS at ss_cold, 80 MHz into the 2.2 pF load.
+xinp1 foldp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one of eight, L 0.5 for output resistance
+xinp2 foldp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one of eight
+xinp3 foldp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one of eight
+xinp4 foldp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one of eight
+xinp5 foldp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one of eight
+xinp6 foldp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one of eight
+xinp7 foldp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one of eight
+xinp8 foldp inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one of eight
+xinn1 foldn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one of eight, L 0.5 for output resistance
+xinn2 foldn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one of eight
+xinn3 foldn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one of eight
+xinn4 foldn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one of eight
+xinn5 foldn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one of eight
+xinn6 foldn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one of eight
+xinn7 foldn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one of eight
+xinn8 foldn inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one of eight
+xtail tail vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2  $ 16 reference units, 160 uA at tt, 0.27 V of headroom at ss_cold
+
+* folded cascode
+xsrcp foldp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2  $ 16 reference units, input half plus output branch, L 2 for output resistance
+xsrcn foldn vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2  $ as srcp
+xpcasn outn vbpc foldp vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=1.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9  $ wide for a low saturation voltage at the top of the swing, L 1.5 for output resistance
+xpcasp outp vbpc foldn vdda sky130_fd_pr__pfet_01v8_lvt w=160 l=1.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9  $ as pcasn
+xncasp outp vbnc sinkp vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ gm ro about 85, lower side well above the upper
+xncasn outn vbnc sinkn vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ as ncasp
+xsinkp sinkp cmc vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ CMFB controlled, L 1 keeps the gate load of the sense caps low
+xsinkn sinkn cmc vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ as sinkp
+
+* common-mode sense, 0.2 pF each
+xcsp outp cmc sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ against about 0.45 pF of sink gates, about half the output CM reaches cmc
+xcsn outn cmc sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ as xcsp
+xswcm_n cmc rst cmref vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 12 kohm at ss_cold, presets cmc while rst holds the outputs at VCM
+xswcm_p cmc rst_b cmref vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the NMOS to cancel its charge
+
+* output branch replica, one eighth of a half circuit
+* Its sink is diode-connected through the cascode, so cmref is the gate voltage at which the sinks
+* carry exactly what the sources leave over. The sense caps are preset to it every frame.
+xrep_src rfold vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ two source units
+xrep_in rfold vcm rtail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one input finger, gate at VCM
+xrep_tail rtail vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ one tail unit
+xrep_pcas cmref vbpc rfold vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ one cascode finger
+xrep_ncas cmref vbnc rsink vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one cascode finger
+xrep_sink rsink cmref vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one sink finger
+
+* reference, beta multiplier with K = 4, 10 uA a branch at tt
+xref_p1 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ PMOS unit, L 2 for mirror accuracy
+xref_p2 vbn vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ PMOS unit
+xref_n1 vbn vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ NMOS unit, LVT for headroom at 1.62 V
+xref_n2 vbp vbn nr vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ four NMOS units
+xrref nr vssa vssa sky130_fd_pr__res_high_po w=1 l=21  $ about 7.2 kohm, sets the current and the OTA's gm
+
+* start-up
+* st stays high, and kicks current from vbp into vbn, until the reference pulls it low.
+xst_pull st vssa vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, about 1 uA
+xst_sense st vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ overrides st_pull once vbn is up
+xst_kick vbp st vbn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ start-up current into the NMOS diode
+
+* cascode bias
+xcb_n1 vbpc vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ one NMOS unit
+xcb_p1 vbpc vbpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ weak diode, sized for the most gain at +-0.2 V out over the corners
+xcb_p2 vbnc vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one PMOS unit
+xcb_n2 vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak diode puts the sinks at 0.2 to 0.4 V
+
+* bias detector
+* A copy of the degenerated branch with 20% more resistance sinks more than the mirrored
+* current until the reference passes about 75% of its operating value.
+xok_p det vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one PMOS unit
+xok_n det vbn nd vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ as ref_n2
+xrok nd vssa vssa sky130_fd_pr__res_high_po w=1 l=25.4  $ 1.2 times xrref, heads included
+xok_clr det st vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds det low before start-up
+xok_i1n okb det vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ logic inverter
+xok_i1p okb det vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ logic inverter
+xok_i2n bias_ok okb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the sequencer input
+xok_i2p bias_ok okb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the sequencer input
+
+* wire loads, estimate
+cwinp inp vssa 5f
+cwinn inn vssa 5f
+cwoutp outp vssa 15f
+cwoutn outn vssa 15f
+cwfoldp foldp vssa 5f
+cwfoldn foldn vssa 5f
+cwtail tail vssa 5f
+cwcmc cmc vssa 5f
+cwbias vbn vssa 10f
+cwbiasp vbp vssa 10f
+.ends resamp
