@@ -1,6 +1,6 @@
 * Shared fixture of the whole-converter decks: supplies, references, clock and the converter
-* REF1 = 1.0667 V (Ctot1 + Cp1)/Ctot1 with Cp1 from the typical block run in benches/cp1.sp, REF2 = REF1/4
-.param ref1 = 1.0930
+* REF1 = 1.0667 V (Ctot1 + Cp1)/Ctot1, with Cp1 = 84 fF from benches/cp1.sp at tt; REF2 = REF1/4
+.param ref1 = 1.0870
 .param ref2 = {ref1/4}
 .param vcm = 0.9
 .param lsb = {1.6/1024}

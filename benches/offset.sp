@@ -4,7 +4,7 @@ Motnull offset: calibration, then a shorted input converted four times
 .model motnull_seq d_cosim simulation="$ROOT/build/cosim/motnull_cosim.so" delay=1.5n
 
 .param trst = 52n
-.param tfirst = 2005n
+.param tfirst = 2255n
 .param tframe = 200n
 .csparam tfirst = {tfirst}
 .csparam tframe = {tframe}
@@ -20,7 +20,7 @@ boff offset 0 v = (v(st5) > {vddd/2})*(-32) + (v(st4) > {vddd/2})*16 + (v(st3) >
 .control
 set num_threads=1
 save v(code) v(offset) v(xadc.aoutp) v(xadc.aoutn) v(xadc.trimp) v(xadc.trimn)
-tran 0.1n 3.05u
+tran 1n 3.22u
 * a shorted input lies on the edge between codes 511 and 512, so the offset is the mean code less 511.5
 let sum = 0
 let sumraw = 0
@@ -28,6 +28,7 @@ let k = 1
 repeat 4
   let tread = tfirst + k*tframe + 160n
   meas tran got find v(code) at=$&tread
+  let got = floor(got + 0.5)
   meas tran off find v(offset) at=$&tread
   echo "conversion $&k: code $&got, stored offset $&off"
   let sum = sum + got
@@ -37,7 +38,7 @@ end
 let cal_lsb = sum/4 - 511.5
 let raw_lsb = sumraw/4 - 511.5
 * analog nodes, so that mismatch samples differ in print
-let tres = tfirst - tframe - 5n
+let tres = tfirst - 15n
 meas tran vres find v(xadc.aoutp,xadc.aoutn) at=$&tres
 meas tran vtrim find v(xadc.trimp,xadc.trimn) at=$&tres
 let residue_mv = vres*1e3
