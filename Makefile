@@ -2,7 +2,10 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 
-.PHONY: all build staircase test signoff unit pending clean
+.PHONY: all build staircase test signoff unit pending blocks clean
+
+CORNER ?= tt
+BLOCK_BENCHES := $(wildcard benches/blk_*.sp) benches/cp1.sp
 
 all: build
 
@@ -14,6 +17,10 @@ build: cosim
 # main job: the whole converter at tt on the default staircase
 staircase: build
 	signoff sim signoff/adc.toml staircase --corner tt
+
+# block testbenches at one corner (not sign-off rows): make blocks CORNER=ss_cold
+blocks:
+	@status=0; for deck in $(BLOCK_BENCHES); do $(PYTHON) tools/blockbench.py $$deck --corner $(CORNER) || status=1; done; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests

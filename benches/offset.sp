@@ -3,11 +3,12 @@ Motnull offset: calibration, then a shorted input converted four times
 .include $ROOT/benches/converter.inc
 .model motnull_seq d_cosim simulation="$ROOT/build/cosim/motnull_cosim.so" delay=1.5n
 
-.param trst = 52n
-.param tfirst = 2255n
+.param trst = 2n
+.param tfirst = 2205n
 .param tframe = 200n
 .csparam tfirst = {tfirst}
 .csparam tframe = {tframe}
+.csparam trst = {trst}
 
 * both inputs at VCM through their 50 ohm
 vinp inps 0 {vcm}
@@ -19,14 +20,16 @@ boff offset 0 v = (v(st5) > {vddd/2})*(-32) + (v(st4) > {vddd/2})*16 + (v(st3) >
 
 .control
 set num_threads=1
-save v(code) v(offset) v(xadc.aoutp) v(xadc.aoutn) v(xadc.trimp) v(xadc.trimn)
-tran 1n 3.22u
+save v(code) v(offset) v(xadc.bias_ok) v(xadc.aoutp) v(xadc.aoutn) v(xadc.trimp) v(xadc.trimn)
+tran 1n 3.1u 0 5n
+* RST_N must rise after BIAS_OK
+meas tran bias_ok_v find v(xadc.bias_ok) at=$&trst
 * a shorted input lies on the edge between codes 511 and 512, so the offset is the mean code less 511.5
 let sum = 0
 let sumraw = 0
 let k = 1
 repeat 4
-  let tread = tfirst + k*tframe + 160n
+  let tread = tfirst + k*tframe + 80n
   meas tran got find v(code) at=$&tread
   let got = floor(got + 0.5)
   meas tran off find v(offset) at=$&tread
@@ -39,8 +42,10 @@ let cal_lsb = sum/4 - 511.5
 let raw_lsb = sumraw/4 - 511.5
 * analog nodes, so that mismatch samples differ in print
 let tres = tfirst - 15n
-meas tran vres find v(xadc.aoutp,xadc.aoutn) at=$&tres
-meas tran vtrim find v(xadc.trimp,xadc.trimn) at=$&tres
+let vresd = v(xadc.aoutp) - v(xadc.aoutn)
+let vtrimd = v(xadc.trimp) - v(xadc.trimn)
+meas tran vres find vresd at=$&tres
+meas tran vtrim find vtrimd at=$&tres
 let residue_mv = vres*1e3
 let trim_mv = vtrim*1e3
 echo "cal_lsb = $&cal_lsb"

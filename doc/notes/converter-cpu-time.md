@@ -1,0 +1,18 @@
+# Whole-converter runs take longer than the CI budget
+
+The plan budgets 5 CPU-minutes for each whole-converter run at tt. The first complete run of `benches/staircase.sp` at tt (schematic netlists, sequencer in d_cosim, 4.02 us simulated) took 14.7 CPU-minutes through `signoff sim`, and converted all eight levels to their ideal codes.
+
+The cost is in the transistors and in the time steps. Each Newton iteration loads about 575 MOSFETs (about 4 ms), a time point takes about 3.3 iterations, and every cycle has 100 or more time points, about 25 of them at each clock edge even in quiet cycles. A pulse source puts four breakpoints into every clock cycle, and each breakpoint restarts the time step from a small value.
+
+What was changed, each measured on 300 to 600 ns windows of the same deck:
+
+| Change | Effect |
+|---|---|
+| tanh-shaped clock edges (100 ps, 10% to 90%) in place of the pulse source | 22% fewer time points |
+| `.option klu` | about 10% less time (matrix factor halved) |
+| `.option bypass=1` | about 15% less load time a point |
+| 5 ns maximum step, RST_N at 2 ns, codes read at R8 | a few percent |
+| `trtol`, `itl4` | no effect |
+| `method=gear`, looser `abstol`/`vntol`/`chgtol` | slower |
+
+With these the staircase run at tt took 11.1 CPU-minutes (3.9 us simulated, `signoff sim` while five other runs shared the machine), still about twice the budget. The run is left at this cost for now and the CI time is recorded with each run.
