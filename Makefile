@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 
-.PHONY: all build staircase test signoff unit pending blocks clean
+.PHONY: all deps build staircase test signoff unit pending blocks clean
 
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blk_*.sp) benches/cp1.sp
@@ -17,12 +17,16 @@ build: cosim
 # main job: the whole converter at tt on the default staircase
 staircase: build
 	signoff sim signoff/adc.toml staircase --corner tt
+	@grep '^level' build/signoff/adc.sim.staircase/spec/staircase/tt/run.log
 
 # block testbenches at one corner (not sign-off rows): make blocks CORNER=ss_cold
 blocks:
 	@status=0; for deck in $(BLOCK_BENCHES); do $(PYTHON) tools/blockbench.py $$deck --corner $(CORNER) || status=1; done; exit $$status
 
-unit:
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+unit: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

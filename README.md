@@ -39,9 +39,11 @@ Rows that are not met yet, and blocks, faults and checks that are not built yet,
 ## Set-up
 
 ```
-make staircase     # the whole converter at tt on the eight-level staircase
-bash .ci/run       # installs what it needs, builds, runs every test and the whole sign-off
+make staircase     # the main job: the whole converter at tt on the eight-level staircase
+make test          # installs the Python packages, builds, runs every test and the whole sign-off
 ```
+
+CI runs `bash .ci/run`, which checks that the tools are there, calls `make test` and prints the pending list.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
