@@ -28,9 +28,14 @@ vvcm vcms 0 {vcm}
 rvcm vcms vcml 10
 lvcm vcml vcm 2n
 
-* 100 MHz clock with 100 ps edges through 50 ohm; rising edges at 5 ns + n x 10 ns
-vclk clks 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
+* 100 MHz clock through 50 ohm, rising edges at 5 ns + n x 10 ns, 100 ps from 10% to 90%.
+* The edges are tanh-shaped rather than a pulse's ramps: a pulse puts four breakpoints into every
+* cycle, each restarting the time step, which made the whole-converter runs 20% longer.
+bclk clks 0 v = {vdd/2}*(1 + tanh(35*sin(2*pi*1e8*(time - 5n))))
 rclk clks clk 50
+
+* KLU and device bypass cut the CPU time of a whole-converter run by about a third
+.option klu bypass=1
 
 * control inputs through 1 kohm, static apart from RST_N
 vrst rsts 0 pwl(0 0 {trst} 0 {trst + 0.2n} {vddd})

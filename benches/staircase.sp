@@ -4,8 +4,8 @@ Motnull staircase: calibration, then eight DC levels at the centres of codes 64 
 .model motnull_seq d_cosim simulation="$ROOT/build/cosim/motnull_cosim.so" delay=1.5n
 
 * timing: RST_N rises at trst, the first normal frame starts at tfirst (R0 of that frame)
-.param trst = 52n
-.param tfirst = 2255n
+.param trst = 2n
+.param tfirst = 2205n
 .param tframe = 200n
 .csparam tfirst = {tfirst}
 .csparam tframe = {tframe}
@@ -35,12 +35,12 @@ vinn inns 0 pwl(0 {vcm}
 .control
 set num_threads=1
 save v(code) i(vdda) v(dvalid)
-tran 1n 4.02u
-* DOUT of frame k is registered at R6 of frame k+1; read it at R16
+tran 1n 3.9u 0 5n
+* DOUT of frame k is registered at R6 of frame k+1; read it at R8
 let worst = 0
 let level = 0
 foreach expected 64 192 320 448 576 704 832 960
-  let tread = tfirst + (level + 1)*tframe + 160n
+  let tread = tfirst + (level + 1)*tframe + 80n
   meas tran got find v(code) at=$&tread
   let got = floor(got + 0.5)
   let err = got - $expected
