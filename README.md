@@ -25,14 +25,19 @@ Every figure below is from a run of the sign-off command on the schematic netlis
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Staircase error, codes 64 to 960 | 0 LSB at every level | ±1 LSB | `staircase`, tt, schematic |
+| Staircase error at the other corners | +1 LSB (ss_cold), -1 LSB (ff_hot), worst level | ±4 LSB | `staircase`, ss_cold and ff_hot, schematic |
 | Analog supply power at 5 MS/s | 0.79 mW | ≤ 3 mW | `staircase`, tt, schematic |
-| Offset after calibration | see datasheet | ±2 LSB | `offset`, tt, schematic |
+| Offset after calibration | -0.5 to +0.5 LSB | ±2 LSB | `offset`, tt, ss_cold and ff_hot, 5 mismatch samples each, schematic |
+| Offset before calibration (printed only) | -1.5 to +3.5 LSB | none | same runs |
 | Residue amplifier phase margin | 85.9 deg | ≥ 55 deg | `loop`, tt, schematic |
 | Common-mode loop phase margin | 87.7 deg | ≥ 45 deg | `loop`, tt, schematic |
 | Residue settling error | 1.5e-6 FS2 | ≤ 1/256 FS2 | `settle`, tt, schematic |
 | Bias start-up time | 1.18 us | ≤ 5 us | `startup`, tt, schematic |
 | Sequencer testbench failures | 0 | 0 | `make logic` |
+| Status bus and flag failures | 0 | 0 | `make logic` |
 | Unknown outputs after reset | 0 | 0 | `make reset` |
+
+The figures of the other corners and of every block are in `doc/datasheet.md`. A whole-converter run at tt takes about 11 CPU-minutes (`doc/notes/converter-cpu-time.md`).
 
 Rows that are not met yet, and blocks, faults and checks that are not built yet, are listed in `signoff/pending`, which CI prints.
 

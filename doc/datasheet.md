@@ -35,8 +35,11 @@ After RST_N rises the sequencer waits for BIAS_OK from the bias generator, runs 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
 | Staircase error, centres of codes 64 to 960 | tt, 1.8 V, 27 C | 0 LSB at all eight levels | ±1 LSB | schematic, `staircase` |
+| Staircase error, worst level | ss_cold / ff_hot | +1 / -1 LSB | ±4 LSB | schematic, `staircase` |
 | Analog supply power | tt, 5 MS/s, four frames of conversions | 0.79 mW | 3 mW | schematic, `staircase` |
-| Offset after calibration | tt, 5 mismatch samples | ±0.5 LSB (codes 511 and 512) | ±2 LSB | schematic, `offset` |
+| Analog supply power | ss_cold / ff_hot | 0.49 / 1.23 mW | (specified at tt) | schematic, `staircase` |
+| Offset after calibration | tt, ss_cold, ff_hot, 5 mismatch samples each | -0.5 to +0.5 LSB (codes 511 and 512) | ±2 LSB | schematic, `offset` |
+| Offset before calibration | same runs | -1.5 to +3.5 LSB | printed only | schematic, `offset` |
 | Residue amplifier loop phase margin | tt / ss_cold / ff_hot | 85.9 / 91.7 / 82.5 deg | ≥ 55 deg | schematic, `loop` |
 | Common-mode loop phase margin | tt / ss_cold / ff_hot | 87.7 / 96.6 / 86.8 deg | ≥ 45 deg | schematic, `loop` |
 | Residue settling error at the end of amplify | tt / ss_cold / ff_hot | 1.5e-6 / 5.2e-4 / 1e-6 FS2 | ≤ 1/256 FS2 | schematic, `settle` |
@@ -44,7 +47,7 @@ After RST_N rises the sequencer waits for BIAS_OK from the bias generator, runs 
 | SNDR at 2.4 MHz, -1 dBFS | worst corner | not measured, the error model is not written yet | ≥ 56 dB | model |
 | DNL | every corner, mismatch | not measured, the error model is not written yet | ±0.75 LSB | model |
 
-The loop, settle and start-up figures were run by `signoff sim` at tt and by scratch copies of the same decks at ss_cold and ff_hot.
+The loop, settle and start-up figures were run by `signoff sim` at tt and by scratch copies of the same decks at ss_cold and ff_hot. At ss_cold the staircase reads one code high at the bottom and one low at the top (65, 193, ..., 831, 959), and at ff_hot the reverse, because REF1 is set from the typical Cp1 and the full scale moves with the corner.
 
 ## Blocks
 
