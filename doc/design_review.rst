@@ -25,8 +25,8 @@ First review
      - high
      - Design targets of 65 degrees at ss_cold, 75 MHz GBW into the ss_cold load and FS2/1024
        within 90 ns, slewing included. The rows stay at 55 degrees and FS2/256.
-     - ``settle`` and ``loop`` benches; pending rows ``settling`` and ``phase_margin`` until
-       resamp is drawn
+     - ``settle`` and ``loop`` at every corner, met on the schematic; the extracted figures wait
+       for the drawn resamp (pending ``resamp``)
    * - R2
      - CDAC2 kept its decision-6 state until amplify, so tying its bottoms to the OTA kicked the
        outputs by about 94 mV and cost about 5 ns of settling at ss_cold.
@@ -62,7 +62,7 @@ First review
      - high
      - Every such switch is an LVT transmission gate sized at ss_cold. A 1 um / 0.35 um LVT gate
        measured 21 kohm at 0.9 V at ss_cold, and the arrays are sized from that figure.
-     - ``staircase_corners`` and ``offset`` at ss_cold (pending)
+     - ``staircase_corners`` and ``offset`` at ss_cold, both met on the schematic
    * - R7
      - The 3-unit dummy cannot absorb the stage-1 top-plate parasitic Cp1 (40 to 90 fF), which
        makes full scale 0.78% low, 3.5 LSB at code 960.
@@ -76,7 +76,7 @@ First review
      - medium
      - Sign-off and the model use the combined models, the stage-1 unit is 4 um, and the codes
        15 and 16 term is in the offset budget at 0.2 LSB.
-     - ``dnl`` and ``offset_cal`` (pending)
+     - ``offset_cal`` (met on the schematic); ``dnl`` waits for the error model (pending)
 
 Second review
 -------------
