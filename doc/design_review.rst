@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and read only the
-specification and the plan. Each finding below is a failing case worked through the plan, with
-its severity, the fix now in the design, and the bench or pending row that covers it. No limit of
-the specification was eased.
+Each finding below is a failing case that was worked through the plan before design work, from
+the specification and the plan alone, with its severity, the fix now in the design, and the bench
+or pending row that covers it. No limit of the specification was eased.
 
 First review
 ------------
