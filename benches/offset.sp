@@ -24,22 +24,16 @@ save v(code) v(offset) v(xadc.bias_ok) v(xadc.aoutp) v(xadc.aoutn) v(xadc.trimp)
 tran 1n 3.1u 0 5n
 * RST_N must rise after BIAS_OK
 meas tran bias_ok_v find v(xadc.bias_ok) at=$&trst
-* a shorted input lies on the edge between codes 511 and 512, so the offset is the mean code less 511.5
-let sum = 0
-let sumraw = 0
+* benches/measure.py takes the offset as the mean code less 511.5, because a shorted input lies
+* on the edge between codes 511 and 512
 let k = 1
 repeat 4
   let tread = tfirst + k*tframe + 80n
   meas tran got find v(code) at=$&tread
-  let got = floor(got + 0.5)
   meas tran off find v(offset) at=$&tread
-  echo "conversion $&k: code $&got, stored offset $&off"
-  let sum = sum + got
-  let sumraw = sumraw + got + off
+  echo "conversion $&k code $&got offset $&off"
   let k = k + 1
 end
-let cal_lsb = sum/4 - 511.5
-let raw_lsb = sumraw/4 - 511.5
 * analog nodes, so that mismatch samples differ in print
 let tres = tfirst - 15n
 let vresd = v(xadc.aoutp) - v(xadc.aoutn)
@@ -48,8 +42,6 @@ meas tran vres find vresd at=$&tres
 meas tran vtrim find vtrimd at=$&tres
 let residue_mv = vres*1e3
 let trim_mv = vtrim*1e3
-echo "cal_lsb = $&cal_lsb"
-echo "raw_lsb = $&raw_lsb"
 echo "residue_mv = $&residue_mv"
 echo "trim_mv = $&trim_mv"
 .endc

@@ -10,7 +10,6 @@ Motnull staircase: calibration, then eight DC levels at the centres of codes 64 
 .csparam tfirst = {tfirst}
 .csparam tframe = {tframe}
 .csparam vdd_v = {vdd}
-.csparam lsb_v = {lsb}
 
 * eight levels, each changed at R10 of the frame before it is sampled
 vinp inps 0 pwl(0 {vcm}
@@ -36,27 +35,19 @@ vinn inns 0 pwl(0 {vcm}
 set num_threads=1
 save v(code) i(vdda) v(dvalid)
 tran 1n 3.9u 0 5n
-* DOUT of frame k is registered at R6 of frame k+1; read it at R8
-let worst = 0
+* DOUT of frame k is registered at R6 of frame k+1; read it at R8.
+* benches/measure.py turns these lines into error_lsb and vdda_mw.
 let level = 0
 foreach expected 64 192 320 448 576 704 832 960
   let tread = tfirst + (level + 1)*tframe + 80n
   meas tran got find v(code) at=$&tread
-  let got = floor(got + 0.5)
-  let err = got - $expected
-  let vin = ($expected - 511.5)*lsb_v
-  echo "level $expected: input $&vin V, code $&got, error $&err LSB"
-  if abs(err) > abs(worst)
-    let worst = err
-  end
+  echo "level $expected code $&got"
   let level = level + 1
 end
-* VDDA power over four frames of conversions
+* VDDA current over four frames of conversions
 let tpa = tfirst + 2*tframe
 let tpb = tfirst + 6*tframe
 meas tran iavg avg i(vdda) from=$&tpa to=$&tpb
-let vdda_mw = -iavg*vdd_v*1e3
-echo "error_lsb = $&worst"
-echo "vdda_mw = $&vdda_mw"
+echo "supply $&iavg $&vdd_v"
 .endc
 .end

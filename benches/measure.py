@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Figures of the whole-converter decks, from the lines that the deck wrote to run.log.
+
+staircase: `level E code C` for the eight levels and `supply I V` -> error_lsb, vdda_mw
+offset:    `conversion K code C offset O` for the four conversions -> cal_lsb, raw_lsb
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+STAIRCASE_LEVELS = (64, 192, 320, 448, 576, 704, 832, 960)
+OFFSET_CONVERSIONS = 4
+# A shorted input lies on the edge between codes 511 and 512.
+MID_EDGE = 511.5
+
+NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+LEVEL = re.compile(rf"^level {NUMBER} code {NUMBER}$")
+SUPPLY = re.compile(rf"^supply {NUMBER} {NUMBER}$")
+CONVERSION = re.compile(rf"^conversion {NUMBER} code {NUMBER} offset {NUMBER}$")
+
+
+class MeasureError(Exception):
+    pass
+
+
+def worst(errors):
+    """The error of largest magnitude, keeping its sign; the first one wins a tie."""
+    if not errors:
+        raise MeasureError("no error to judge")
+    result = errors[0]
+    for error in errors[1:]:
+        if abs(error) > abs(result):
+            result = error
+    return result
+
+
+def staircase(text):
+    levels, supply = {}, None
+    for line in text.splitlines():
+        line = line.strip()
+        if match := LEVEL.match(line):
+            expected, code = float(match.group(1)), float(match.group(2))
+            if expected in levels:
+                raise MeasureError(f"level {expected:g} appears twice")
+            levels[expected] = code
+        elif match := SUPPLY.match(line):
+            supply = (float(match.group(1)), float(match.group(2)))
+    missing = [level for level in STAIRCASE_LEVELS if level not in levels]
+    if missing or len(levels) != len(STAIRCASE_LEVELS):
+        raise MeasureError(f"expected the eight levels {STAIRCASE_LEVELS}, missing {missing}, got {sorted(levels)}")
+    if supply is None:
+        raise MeasureError("no supply line")
+    current, volts = supply
+    if volts <= 0:
+        raise MeasureError(f"supply voltage {volts} is not positive")
+    errors = [round(levels[level]) - level for level in STAIRCASE_LEVELS]
+    # VDDA's source current is negative while it delivers power
+    return {"error_lsb": worst(errors), "vdda_mw": -current * volts * 1e3}
+
+
+def offset(text):
+    conversions = {}
+    for line in text.splitlines():
+        if match := CONVERSION.match(line.strip()):
+            index = int(float(match.group(1)))
+            if index in conversions:
+                raise MeasureError(f"conversion {index} appears twice")
+            conversions[index] = (round(float(match.group(2))), round(float(match.group(3))))
+    if sorted(conversions) != list(range(1, OFFSET_CONVERSIONS + 1)):
+        raise MeasureError(f"expected conversions 1 to {OFFSET_CONVERSIONS}, got {sorted(conversions)}")
+    codes = [code for code, _ in conversions.values()]
+    raw = [code + stored for code, stored in conversions.values()]
+    return {"cal_lsb": sum(codes) / len(codes) - MID_EDGE, "raw_lsb": sum(raw) / len(raw) - MID_EDGE}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in ("staircase", "offset"):
+        print("usage: measure.py staircase|offset")
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    try:
+        text = log.read_text()
+        figures = staircase(text) if argv[0] == "staircase" else offset(text)
+    except (OSError, MeasureError) as error:
+        print(f"measure {argv[0]}: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,94 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
+LEVELS = measure.STAIRCASE_LEVELS
+
+
+def staircase_log(codes, current=-4.4e-4, volts=1.8):
+    lines = [f"level {level} code {code}" for level, code in zip(LEVELS, codes)]
+    return "\n".join(lines + [f"supply {current} {volts}"]) + "\n"
+
+
+def test_staircase_ideal_codes():
+    figures = measure.staircase(staircase_log(LEVELS))
+    assert figures["error_lsb"] == 0
+    assert figures["vdda_mw"] == pytest.approx(0.792)
+
+
+def test_staircase_keeps_sign_of_worst_in_both_orders():
+    low_first = list(LEVELS)
+    low_first[0] -= 3
+    low_first[7] += 2
+    assert measure.staircase(staircase_log(low_first))["error_lsb"] == -3
+    high_first = list(LEVELS)
+    high_first[0] += 2
+    high_first[7] -= 3
+    assert measure.staircase(staircase_log(high_first))["error_lsb"] == -3
+    high_first[7] += 5
+    assert measure.staircase(staircase_log(high_first))["error_lsb"] == 2
+
+
+def test_staircase_power_scales_with_supply():
+    assert measure.staircase(staircase_log(LEVELS, -1e-3, 1.62))["vdda_mw"] == pytest.approx(1.62)
+
+
+def test_staircase_missing_level_fails():
+    text = staircase_log(LEVELS).replace("level 960 code 960\n", "")
+    with pytest.raises(measure.MeasureError):
+        measure.staircase(text)
+
+
+def test_staircase_garbled_line_fails():
+    text = staircase_log(LEVELS).replace("level 448 code 448", "level 448 code ####")
+    with pytest.raises(measure.MeasureError):
+        measure.staircase(text)
+
+
+def test_staircase_without_supply_fails():
+    text = staircase_log(LEVELS).replace("supply", "supplies")
+    with pytest.raises(measure.MeasureError):
+        measure.staircase(text)
+
+
+def offset_log(pairs):
+    return "".join(f"conversion {k} code {code} offset {stored}\n" for k, (code, stored) in enumerate(pairs, 1))
+
+
+def test_offset_is_mean_code_less_mid_edge():
+    figures = measure.offset(offset_log([(512, 1)] * 4))
+    assert figures["cal_lsb"] == 0.5
+    assert figures["raw_lsb"] == 1.5
+    assert measure.offset(offset_log([(511, -1)] * 4))["cal_lsb"] == -0.5
+
+
+def test_offset_catches_a_code_that_whole_codes_would_pass():
+    # +2.9 LSB after calibration reads 514, which is 2 codes above mid-scale but 2.5 LSB of offset
+    assert measure.offset(offset_log([(514, 0)] * 4))["cal_lsb"] == 2.5
+    assert measure.offset(offset_log([(509, 0)] * 4))["cal_lsb"] == -2.5
+    assert measure.offset(offset_log([(513, 0), (510, 0), (513, 0), (510, 0)]))["cal_lsb"] == 0
+
+
+def test_offset_missing_conversion_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.offset(offset_log([(512, 0)] * 3))
+
+
+def test_main_fails_without_log(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["offset"]) == 1
+    assert "measure offset" in capsys.readouterr().out
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("noise\n" + staircase_log(LEVELS))
+    assert measure.main(["staircase"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out == ["error_lsb = 0", "vdda_mw = 0.792"]
