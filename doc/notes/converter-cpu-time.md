@@ -16,3 +16,13 @@ What was changed, each measured on 300 to 600 ns windows of the same deck:
 | `method=gear`, looser `abstol`/`vntol`/`chgtol` | slower |
 
 With these the staircase run at tt took 11.1 CPU-minutes (3.9 us simulated, `signoff sim` while five other runs shared the machine), still about twice the budget. The run is left at this cost for now and the CI time is recorded with each run.
+
+Most of the remaining cost comes from ngspice itself. In a deck with XSPICE devices it lowers the truncation tolerance trtol from 7 to 1 (the run log says "Reducing trtol to 1 for xspice 'A' devices"), and `.option trtol` cannot raise it again; only `set xtrtol=N` in the control block does. Full staircase runs at tt with the tolerance raised gave:
+
+| Setting | CPU time | Codes | Power |
+|---|---|---|---|
+| 1, as ngspice sets it | 12.8 min (`signoff sim`), 536 s (ngspice alone) | 64 to 960, no error | 0.7881 mW |
+| `xtrtol=2` | 8.6 min (`signoff sim`), 398 s (ngspice alone) | 64 to 960, no error | 0.7890 mW |
+| `xtrtol=7` | 4.1 min (`signoff sim`) | worst error -49 LSB | 0.7952 mW |
+
+At 7 the residue and top-plate voltages carry about 1 mV of integration error and the converter misconverts, so that setting is wrong for this circuit. At 2 the codes and power agree, but an offset run of mismatch sample 1 at tt ended its comp1 trim search five steps away from the run at 1 (both met the offset row). The decks therefore keep the tolerance that ngspice sets, and the whole-converter runs stay at about 11 to 13 CPU-minutes at tt, over the 5-minute budget. The trim search's sensitivity stands in the pending list until its cause is known.
