@@ -17,7 +17,7 @@ build: cosim
 # main job: the whole converter at tt on the default staircase
 staircase: build
 	signoff sim signoff/adc.toml staircase --corner tt
-	@grep '^level' build/signoff/adc.sim.staircase/spec/staircase/tt/run.log
+	@$(PYTHON) benches/measure.py table build/signoff/adc.sim.staircase/spec/staircase/tt
 
 # block testbenches at one corner (not sign-off rows): make blocks CORNER=ss_cold
 blocks:

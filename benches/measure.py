@@ -3,6 +3,7 @@
 
 staircase: `level E code C` for the eight levels and `supply I V` -> error_lsb, vdda_mw
 offset:    `conversion K code C offset O` for the four conversions -> cal_lsb, raw_lsb
+table:     the staircase as input, code and error for each level, from a run folder
 """
 import os
 import re
@@ -13,6 +14,7 @@ STAIRCASE_LEVELS = (64, 192, 320, 448, 576, 704, 832, 960)
 OFFSET_CONVERSIONS = 4
 # A shorted input lies on the edge between codes 511 and 512.
 MID_EDGE = 511.5
+LSB_V = 1.6 / 1024
 
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 LEVEL = re.compile(rf"^level {NUMBER} code {NUMBER}$")
@@ -35,7 +37,7 @@ def worst(errors):
     return result
 
 
-def staircase(text):
+def levels_and_supply(text):
     levels, supply = {}, None
     for line in text.splitlines():
         line = line.strip()
@@ -49,6 +51,20 @@ def staircase(text):
     missing = [level for level in STAIRCASE_LEVELS if level not in levels]
     if missing or len(levels) != len(STAIRCASE_LEVELS):
         raise MeasureError(f"expected the eight levels {STAIRCASE_LEVELS}, missing {missing}, got {sorted(levels)}")
+    return levels, supply
+
+
+def table(text):
+    levels, _ = levels_and_supply(text)
+    rows = []
+    for level in STAIRCASE_LEVELS:
+        code = round(levels[level])
+        rows.append(f"level {level}: input {(level - MID_EDGE) * LSB_V:+.6f} V, code {code}, error {code - level:+d} LSB")
+    return rows
+
+
+def staircase(text):
+    levels, supply = levels_and_supply(text)
     if supply is None:
         raise MeasureError("no supply line")
     current, volts = supply
@@ -75,13 +91,15 @@ def offset(text):
 
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("staircase", "offset"):
-        print("usage: measure.py staircase|offset")
+    if not argv or argv[0] not in ("staircase", "offset", "table") or len(argv) != (2 if argv[0] == "table" else 1):
+        print("usage: measure.py staircase|offset, or measure.py table FOLDER")
         return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    log = folder / "run.log"
+    folder = Path(argv[1]) if argv[0] == "table" else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        text = log.read_text()
+        text = (folder / "run.log").read_text()
+        if argv[0] == "table":
+            print("\n".join(table(text)))
+            return 0
         figures = staircase(text) if argv[0] == "staircase" else offset(text)
     except (OSError, MeasureError) as error:
         print(f"measure {argv[0]}: {error}")

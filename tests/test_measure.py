@@ -92,3 +92,16 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert measure.main(["staircase"]) == 0
     out = capsys.readouterr().out.splitlines()
     assert out == ["error_lsb = 0", "vdda_mw = 0.792"]
+
+
+def test_table_gives_input_code_and_error():
+    codes = list(LEVELS)
+    codes[3] += 1
+    rows = measure.table(staircase_log(codes))
+    assert rows[0] == "level 64: input -0.699219 V, code 64, error +0 LSB"
+    assert rows[3] == "level 448: input -0.099219 V, code 449, error +1 LSB"
+    assert rows[7].startswith("level 960: input +0.700781 V")
+
+
+def test_table_needs_a_folder(capsys):
+    assert measure.main(["table"]) == 2
