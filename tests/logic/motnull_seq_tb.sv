@@ -351,6 +351,17 @@ module motnull_seq_tb;
     cal_start = 1'b0;
   endtask
 
+  task automatic wait_trim_search();
+    bit started;
+    started = 1'b0;
+    for (int i = 0; i < 20 * WAIT_FRAMES && !started; i++) begin
+      @(posedge clk);
+      #1;
+      started = pins[EN1] && pins[CAL];
+    end
+    if (!started) fail("trim search never started");
+  endtask
+
   task automatic pulse_trim_load();
     @(negedge clk);
     trim_load = 1'b1;
@@ -576,16 +587,9 @@ module motnull_seq_tb;
     settle();
     pulse_cal_start();
     begin
-      bit started;
       int late_votes;
-      started = 1'b0;
       late_votes = 0;
-      for (int i = 0; i < 20 * WAIT_FRAMES && !started; i++) begin
-        @(posedge clk);
-        #1;
-        started = pins[EN1] && pins[CAL];
-      end
-      if (!started) fail("trim search never started");
+      wait_trim_search();
       cycles(15);
       trim_in = {6'd20, 6'd5};
       pulse_trim_load();
@@ -605,14 +609,7 @@ module motnull_seq_tb;
     settle();
     pulse_cal_start();
     begin
-      bit started;
-      started = 1'b0;
-      for (int i = 0; i < 20 * WAIT_FRAMES && !started; i++) begin
-        @(posedge clk);
-        #1;
-        started = pins[EN1] && pins[CAL];
-      end
-      if (!started) fail("trim search never started");
+      wait_trim_search();
       cycles(85);
       trim_in = {6'd40, -6'sd7};
       pulse_trim_load();
