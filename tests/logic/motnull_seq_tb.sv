@@ -351,8 +351,7 @@ module motnull_seq_tb;
     cal_start = 1'b0;
   endtask
 
-  task automatic wait_trim_search();
-    bit started;
+  task automatic wait_trim_search(output bit started);
     started = 1'b0;
     for (int i = 0; i < 20 * WAIT_FRAMES && !started; i++) begin
       @(posedge clk);
@@ -372,17 +371,10 @@ module motnull_seq_tb;
 
   // Waits for the trim search and then for the first normal frame
   task automatic wait_calibration(output bit ok);
-    bit started = 1'b0;
+    bit started;
     ok = 1'b0;
-    for (int i = 0; i < 20 * WAIT_FRAMES && !started; i++) begin
-      @(posedge clk);
-      #1;
-      started = pins[EN1] && pins[CAL];
-    end
-    if (!started) begin
-      fail("trim search never started");
-      return;
-    end
+    wait_trim_search(started);
+    if (!started) return;
     next_frame(ok);
     if (!ok) fail("calibration never finished");
   endtask
@@ -587,9 +579,10 @@ module motnull_seq_tb;
     settle();
     pulse_cal_start();
     begin
+      bit started;
       int late_votes;
       late_votes = 0;
-      wait_trim_search();
+      wait_trim_search(started);
       cycles(15);
       trim_in = {6'd20, 6'd5};
       pulse_trim_load();
@@ -609,7 +602,8 @@ module motnull_seq_tb;
     settle();
     pulse_cal_start();
     begin
-      wait_trim_search();
+      bit started;
+      wait_trim_search(started);
       cycles(85);
       trim_in = {6'd40, -6'sd7};
       pulse_trim_load();
