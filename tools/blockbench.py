@@ -14,7 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "adc.limits.toml"
-CELLS = ("bootsw", "calsw", "cdac1", "cdac2", "clkbuf", "comp1", "comp2", "drv", "resamp", "trimdac")
+CONFIG = ROOT / "signoff" / "adc.toml"
 RESCAP = {None: "typical", "low": "low", "high": "high"}
 RESCAP_PARAM = {None: "nom", "low": "low", "high": "high"}
 
@@ -42,8 +42,9 @@ def header(corner, kit):
     lines.append(f".param vdd={corner['vdd']}")
     for key, value in corner.get("params", {}).items():
         lines.append(f".param {key}={value}")
-    for cell in CELLS:
-        lines.append(f".include {ROOT / 'circuits' / (cell + '.spice')}")
+    library = tomllib.loads(CONFIG.read_text())["library"]
+    for cell in library["cells"]:
+        lines.append(f".include {ROOT / library['schematic'].format(cell=cell)}")
     return "\n".join(lines) + "\n"
 
 
