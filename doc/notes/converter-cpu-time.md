@@ -27,4 +27,4 @@ Most of the remaining cost comes from ngspice itself. In a deck with XSPICE devi
 
 At 7 the residue and top-plate voltages carry about 1 mV of integration error and the converter misconverts, so that setting is wrong for this circuit. At 2 the codes and power agree, but an offset run of mismatch sample 1 at tt ended its comp1 trim search five steps away from the run at 1 (both met the offset row). The decks therefore keep the tolerance that ngspice sets, and the whole-converter runs stay at about 11 to 13 CPU-minutes at tt, over the 5-minute budget. The trim search's sensitivity stands in the pending list until its cause is known.
 
-The whole `.ci/run` on a clean clone took about 30 minutes on this 8-core machine, 27 of them in the sign-off's spec check (18 whole-converter runs side by side). On a 2-core machine the same check would take about four times as long.
+The whole `.ci/run` on a clean clone took about 30 and 40 minutes in two runs on this 8-core machine, 27 and 36 of them in the sign-off's spec check (18 whole-converter runs side by side). On a 2-core machine the same check would take about four times as long.
