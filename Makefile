@@ -10,8 +10,9 @@ BLOCK_BENCHES := $(wildcard benches/blk_*.sp) benches/cp1.sp
 all: build
 
 include rtl/rtl.mk
+include layout/layout.mk
 
-build: cosim
+build: cosim layout
 	$(PYTHON) tools/gen_cdac.py --check
 
 # main job: the whole converter at tt on the default staircase

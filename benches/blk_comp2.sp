@@ -33,14 +33,10 @@ rbin inn vcm 100meg
 cpp inp vssa 20f
 cpn inn vssa 20f
 
-* device under test, outputs into the sequencer's input stage
+* device under test, out into the sequencer's input bridge and out_b open, as in the converter
 xdut inp inn clk out out_b vddc vssa comp2
-xlon outl out vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xlop outl out vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlbn outlb out_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xlbp outlb out_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwo out vssa 10f
-cwob out_b vssa 10f
+aout [out] [d_out] bridge_slow
+.model bridge_slow adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1.5n fall_delay=1.5n)
 
 * noise copy, frozen early in evaluation: clock high, integrating nodes held near VDDA by noiseless loads
 vnzp nzp vcm dc 0 ac 1

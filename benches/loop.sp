@@ -2,64 +2,100 @@ Motnull resamp amplify-phase loop gain, differential and common mode
 * The loop is broken at the OTA outputs, between resamp and the two arrays, by Middlebrook's
 * voltage and current injection. The common-mode loop closes inside resamp, so its gain comes
 * from the output common-mode impedance with the CMFB working and with its sense node held.
+* The operating point is the circuit's own state at R19: a transient of the same deck gives the
+* levels of the floating nodes (top plates, CMFB sense node), which are then held through 1 Gohm
+* from fixed sources, trimmed until the held point gives the transient's outputs.
+.param up = 0
+.param dn = 0
+.param held = 1
 
-* supplies and references, 10 ohm and 2 nH each
-vdda vdda 0 {vdd}
-vssa vssa 0 0
-vvcm vcms 0 0.9
-rvcm vcms vcml 10
-lvcm vcml vcm 2n
-vrp1 rp1s 0 1.4465
-rrp1 rp1s rp1l 10
-lrp1 rp1l vrefp1 2n
-vrn1 rn1s 0 0.3535
-rrn1 rn1s rn1l 10
-lrn1 rn1l vrefn1 2n
-vrp2 rp2s 0 1.0366
-rrp2 rp2s rp2l 10
-lrp2 rp2l vrefp2 2n
-vrn2 rn2s 0 0.7634
-rrn2 rn2s rn2l 10
-lrn2 rn2l vrefn2 2n
-xdcm vcm vssa sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdrp1 vrefp1 vssa sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdrn1 vrefn1 vssa sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdrp2 vrefp2 vssa sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xdrn2 vrefn2 vssa sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-
-* amplify state held by DC levels
-vhi hi 0 {vdd}
-vlo lo 0 0
-
-* stage-1 code 10000 (group 1 on dn, groups 2 to 5 on up), Cf on the outputs
-xamp topp topn op on vcm hi lo lo hi lo hi bias_ok vdda vssa resamp
-xdac1 topp topn lpx lnx vrefp1 vrefn1 vcm
-+ lo hi hi lo hi lo hi lo hi lo hi lo lo hi lo hi lo hi lo hi
-+ lo hi lo hi lo hi lo hi lo hi hi lo lo hi vdda vssa cdac1
-xdac2 t2p t2n lnx lpx vrefp2 vrefn2 vcm hi lo hi lo
-+ lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi
-+ lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi vdda vssa cdac2
+.include $ROOT/benches/levels.inc
+.include $ROOT/benches/amplify.inc
 
 * loop break
-vinjp lp op dc 0 ac 0
-vinjn ln on dc 0 ac 0
+vinjp lp aoutp dc 0 ac 0
+vinjn ln aoutn dc 0 ac 0
 iinjp 0 lp dc 0 ac 0
 iinjn 0 ln dc 0 ac 0
-vmp lp lpx dc 0
-vmn ln lnx dc 0
+vmp lp xoutp dc 0
+vmn ln xoutn dc 0
 
-* DC paths only, far below the crossovers
-* The top plates follow the outputs, and the CMFB sense node gets the charge it had at R10.
-rdcp topp lnx 1e10
-rdcn topn lpx 1e10
-rdccm xamp.cmc cmfix 1e9
-bdccm cmfix 0 v=v(xamp.cmref)+0.7*((v(op)+v(on))/2-v(vcm))
-chold xamp.cmc 0 1e-18
+* holds of the floating nodes, poles below 200 Hz
+vhtp htp 0 {vcm}
+vhtn htn 0 {vcm}
+vhcm hcm 0 {vcm}
+rhtp htp topp 1e9
+rhtn htn topn 1e9
+rhcm hcm xamp.cmc 1e9
 
 .control
 set num_threads=1
-save op on lp ln topp topn vinjp#branch vinjn#branch vmp#branch vmn#branch
+save aoutp aoutn topp topn xamp.cmc lp ln vinjp#branch vinjn#branch vmp#branch vmn#branch
+
+* state at the end of amplify
+tran 50p 200n
+meas tran tp find v(topp) at=200n
+meas tran tn find v(topn) at=200n
+meas tran cm find v(xamp.cmc) at=200n
+meas tran op_t find v(aoutp) at=200n
+meas tran on_t find v(aoutn) at=200n
+set hp = "$&tp"
+set hn = "$&tn"
+set hc = "$&cm"
+let dd_t = op_t - on_t
+let dc_t = (op_t + on_t)/2
+set ddt = "$&dd_t"
+set dct = "$&dc_t"
+
+* The held levels are trimmed until the operating point gives the transient's outputs. Values
+* cross plots as strings, because every op opens a plot of its own. The output common mode is a
+* steep, falling function of the sense node, so that node is bisected over +-30 mV; the
+* differential output follows the top plates almost linearly, so they take Newton steps.
+let chi_v = cm + 0.03
+let clo_v = cm - 0.03
+set chi = "$&chi_v"
+set clo = "$&clo_v"
+repeat 2
+  repeat 22
+    let cmid = ($clo + $chi)/2
+    set hc = "$&cmid"
+    alter vhtp = $hp
+    alter vhtn = $hn
+    alter vhcm = $hc
+    op
+    let cout = (v(aoutp) + v(aoutn))/2
+    if cout > $dct
+      set clo = "$hc"
+    else
+      set chi = "$hc"
+    end
+  end
+  alter vhcm = $hc
+  op
+  let d0 = v(aoutp) - v(aoutn)
+  set d0s = "$&d0"
+  let hpx = $hp + 1e-5
+  alter vhtp = $&hpx
+  op
+  let gd = (v(aoutp) - v(aoutn) - $d0s)/1e-5
+  let hpn = $hp + ($ddt - $d0s)/gd
+  set hp = "$&hpn"
+  let chi_v = $hc + 0.002
+  let clo_v = $hc - 0.002
+  set chi = "$&chi_v"
+  set clo = "$&clo_v"
+end
+alter vhtp = $hp
+alter vhtn = $hn
+alter vhcm = $hc
 op
+let held_diff_mv = 1000*(v(aoutp) - v(aoutn) - $ddt)
+let held_cm_mv = 1000*((v(aoutp) + v(aoutn))/2 - $dct)
+let out_cm_mv = 1000*($dct - 0.9)
+set heldd = "$&held_diff_mv"
+set heldc = "$&held_cm_mv"
+set outcm = "$&out_cm_mv"
+destroy all
 
 * differential, voltage then current injection
 alter @vinjp[acmag]=0.5
@@ -75,14 +111,15 @@ ac dec 20 1e3 2e9
 alter @iinjp[acmag]=0.5
 alter @iinjn[acmag]=0.5
 ac dec 20 1e3 2e9
-alter @chold[capacitance]=1
+alter rhcm = 1
 ac dec 20 1e3 2e9
 
-let tv = -(ac1.v(op)-ac1.v(on))/(ac1.v(lp)-ac1.v(ln))
+let tv = -(ac1.v(aoutp)-ac1.v(aoutn))/(ac1.v(lp)-ac1.v(ln))
 let ti = (ac2.i(vinjp)-ac2.i(vinjn))/(ac2.i(vmp)-ac2.i(vmn))
 let tdm = (tv*ti-1)/(tv+ti+2)
-let tcm = (ac4.v(op)+ac4.v(on))/(ac3.v(op)+ac3.v(on))-1
-let gain = (ac1.v(op)-ac1.v(on))/(ac1.v(topp)-ac1.v(topn))
+let tcm = (ac4.v(aoutp)+ac4.v(aoutn))/(ac3.v(aoutp)+ac3.v(aoutn))-1
+let gain = (ac1.v(aoutp)-ac1.v(aoutn))/(ac1.v(topp)-ac1.v(topn))
+let beta = mag((ac1.v(topp)-ac1.v(topn))/(ac1.v(lp)-ac1.v(ln)))
 let tdm_db = db(tdm)
 let tcm_db = db(tcm)
 let gain_db = db(gain)
@@ -94,15 +131,20 @@ meas ac f_cm when tcm_db=0 fall=1
 meas ac cm_pm find tcm_deg at=f_cm
 meas ac a0 find gain_db at=1e3
 meas ac t0 find tdm_db at=1e3
+meas ac beta_x find beta at=f_dm
 let ugf = f_dm/1e6
 let cm_ugf = f_cm/1e6
-let gbw = ugf*10^((a0-t0)/20)
+let gbw = ugf/beta_x
 echo "pm_deg = $&pm"
 echo "cm_pm_deg = $&cm_pm"
 echo "dc_gain_db = $&a0"
 echo "loop_gain_db = $&t0"
 echo "ugf_mhz = $&ugf"
 echo "cm_ugf_mhz = $&cm_ugf"
+echo "beta_crossover = $&beta_x"
 echo "gbw_mhz = $&gbw"
+echo "out_cm_mv = $outcm"
+echo "held_diff_mv = $heldd"
+echo "held_cm_mv = $heldc"
 .endc
 .end

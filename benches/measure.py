@@ -22,6 +22,14 @@ SUPPLY = re.compile(rf"^supply {NUMBER} {NUMBER}$")
 CONVERSION = re.compile(rf"^conversion {NUMBER} code {NUMBER} offset {NUMBER}$")
 
 
+def whole(text, what):
+    """A count or code that ngspice printed as a number, which must be a whole one."""
+    value = float(text)
+    if abs(value - round(value)) > 1e-3:
+        raise MeasureError(f"{what} {text} is not a whole number")
+    return int(round(value))
+
+
 class MeasureError(Exception):
     pass
 
@@ -47,6 +55,8 @@ def levels_and_supply(text):
                 raise MeasureError(f"level {expected:g} appears twice")
             levels[expected] = code
         elif match := SUPPLY.match(line):
+            if supply is not None:
+                raise MeasureError("supply appears twice")
             supply = (float(match.group(1)), float(match.group(2)))
     missing = [level for level in STAIRCASE_LEVELS if level not in levels]
     if missing or len(levels) != len(STAIRCASE_LEVELS):
@@ -79,10 +89,10 @@ def offset(text):
     conversions = {}
     for line in text.splitlines():
         if match := CONVERSION.match(line.strip()):
-            index = int(float(match.group(1)))
+            index = whole(match.group(1), "conversion")
             if index in conversions:
                 raise MeasureError(f"conversion {index} appears twice")
-            conversions[index] = (round(float(match.group(2))), round(float(match.group(3))))
+            conversions[index] = (whole(match.group(2), "code"), whole(match.group(3), "offset"))
     if sorted(conversions) != list(range(1, OFFSET_CONVERSIONS + 1)):
         raise MeasureError(f"expected conversions 1 to {OFFSET_CONVERSIONS}, got {sorted(conversions)}")
     codes = [code for code, _ in conversions.values()]

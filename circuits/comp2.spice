@@ -43,15 +43,4 @@ xsb2 out_b out sb vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xsb3 out_b sp vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsb4 out_b out vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* estimated wire loads, about 0.1 fF/um
-cwtail tail vssa 3f
-cwdp dp vssa 3f
-cwdn dn vssa 3f
-cwop op vssa 2f
-cwon on vssa 2f
-cwout out vssa 2f
-cwoutb out_b vssa 2f
-cwsp sp vssa 1f
-cwsn sn vssa 1f
-
 .ends comp2

@@ -105,3 +105,31 @@ def test_table_gives_input_code_and_error():
 
 def test_table_needs_a_folder(capsys):
     assert measure.main(["table"]) == 2
+
+
+def test_staircase_refuses_two_supply_lines():
+    text = staircase_log(LEVELS) + "supply -1e-3 1.8\n"
+    with pytest.raises(measure.MeasureError, match="supply appears twice"):
+        measure.staircase(text)
+
+
+def numbered_offset_log(rows):
+    return "".join(f"conversion {index} code {code} offset {stored}\n" for index, code, stored in rows)
+
+
+def test_offset_refuses_a_fractional_conversion_number():
+    rows = [(1.7, 512, 3), (2, 512, 3), (3, 511, 3), (4, 512, 3)]
+    with pytest.raises(measure.MeasureError, match="not a whole number"):
+        measure.offset(numbered_offset_log(rows))
+
+
+def test_offset_refuses_a_repeated_conversion():
+    rows = [(1, 512, 3), (2, 512, 3), (2, 511, 3), (4, 512, 3)]
+    with pytest.raises(measure.MeasureError, match="conversion 2 appears twice"):
+        measure.offset(numbered_offset_log(rows))
+
+
+def test_offset_refuses_a_code_caught_between_two_values():
+    rows = [(1, 512, 3), (2, 511.5, 3), (3, 511, 3), (4, 512, 3)]
+    with pytest.raises(measure.MeasureError, match="code 511.5 is not a whole number"):
+        measure.offset(numbered_offset_log(rows))
