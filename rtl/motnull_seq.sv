@@ -1,9 +1,13 @@
 // The sequencer runs the 20-cycle frame of both stages, the start-up and
 // CAL_START calibrations, and the digital correction of DOUT.
 // After BIAS_OK it runs two idle frames, three frames of comp1 trim search
-// (two steps a frame) and five offset conversion frames before it converts.
+// (two steps a frame) and five offset conversion frames before it converts;
+// codes forced by TRIM_LOAD skip the search and the offset frames, and a BIAS_OK
+// that falls sends it back to wait, with DVALID and both codes held.
 // Every switch phase is registered, and a phase that moves on both clock edges
 // is the XOR of a rising-edge and a falling-edge flop, which keeps it glitch-free.
+// Each comparator decision is captured once, by the phase flop that switches its
+// group, and later read back from the phase outputs.
 module motnull_seq (
   input  logic        clk,
   input  logic        rst_n,
@@ -154,13 +158,15 @@ module motnull_seq (
   logic boundary;
 
   logic bias_meta, bias_sync;
-  logic cal_meta, cal_sync, cal_pending, cal_request;
+  logic cal_meta, cal_sync, cal_last, cal_rise, cal_pending, cal_request;
+  logic loaded;
+  logic bias_dropped, residue_good;
   logic load_meta, load_sync, load_pending, load_request;
   logic [11:0] load_value;
   logic [5:0] load_trim, load_offset;
 
-  logic [1:5] d1, d1_next, d1_prev;
-  logic [1:6] d2, d2_next;
+  logic [1:5] d1_held, d1_live, d1_prev;
+  logic [1:6] d2, d2_held, d2_live;
   logic [2:0] votes, votes_next;
   logic [5:0] trial, trial_next, trim_next;
   logic signed [5:0] offset, offset_next;
@@ -171,7 +177,8 @@ module motnull_seq (
   // Frame counter and mode
   assign boundary = cycle == LAST_CYCLE;
   assign cycle_next = boundary ? 5'd0 : cycle + 5'd1;
-  assign cal_request = cal_pending || (cal_sync && (mode == RUN));
+  assign cal_rise = cal_sync && !cal_last;
+  assign cal_request = cal_pending || (cal_rise && (mode == RUN));
   assign load_request = load_pending || load_sync;
   assign {load_trim, load_offset} = load_sync ? trim_in : load_value;
 
@@ -191,7 +198,8 @@ module motnull_seq (
           end
         IDLE:
           if (index == 1) begin
-            mode_next = SEARCH;
+            if (loaded) mode_next = RUN;
+            else mode_next = SEARCH;
             index_next = 0;
           end
         SEARCH:
@@ -206,14 +214,19 @@ module motnull_seq (
           end
         default: begin
           index_next = 0;
-          if (cal_request && bias_sync) mode_next = SEARCH;
-          else if (cal_request) mode_next = BIAS_WAIT;
+          if (cal_request) mode_next = SEARCH;
         end
       endcase
 
       // A tester load skips or stops any calibration
       if (load_request) begin
         mode_next = RUN;
+        index_next = 0;
+      end
+
+      // Without bias every residue is saturated, so nothing converts or calibrates
+      if (!bias_sync) begin
+        mode_next = BIAS_WAIT;
         index_next = 0;
       end
 
@@ -227,16 +240,18 @@ module motnull_seq (
     end
   end
 
-  // Decisions, taken at falling edges
+  // Decisions, taken at falling edges. A decided group's up or down phase holds
+  // its bit, so only the bit of the group switching now comes from the comparator.
+  assign d1_held = phase.s1_dn;
+  assign d2_held = {phase.s2_dn, 1'b0};
+
   always_comb begin
-    d1_next = d1;
-    d2_next = d2;
+    d1_live = d1_held;
+    d2_live = d2_held;
     votes_next = votes;
 
-    if ((mode == RUN) && (cycle >= 5) && (cycle <= 9)) d1_next[cycle - 4] = comp1;
-    if ((mode == IDLE || mode == OFFSET) && (cycle == 5)) d1_next = 5'd16;
-
-    if ((residue != NONE) && (cycle <= 5)) d2_next[cycle + 1] = comp2;
+    if ((mode == RUN) && (cycle >= 5) && (cycle <= 9)) d1_live[cycle - 4] = comp1;
+    if ((residue != NONE) && (cycle <= 5)) d2_live[cycle + 1] = comp2;
 
     if (mode == SEARCH) begin
       if (cycle == TRIM_SETTLE - 5'd1 || cycle == TRIM_SETTLE + 5'd9) votes_next = 0;
@@ -260,14 +275,14 @@ module motnull_seq (
     if (boundary && (mode_next == SEARCH) && (mode != SEARCH)) begin
       trim_next = 6'b100000;
       trial_next = 6'b100000;
-    end else if ((mode == SEARCH) && (cycle == 9 || cycle == 19)) begin
+    end else if ((mode == SEARCH) && bias_sync && (cycle == 9 || cycle == 19)) begin
       trim_next = (({2'd0, votes} > TRIM_VOTES / 5'd2) ? (trim & ~trial) : trim) | (trial >> 1);
       trial_next = trial >> 1;
     end
 
     // D2 - 32 of the four counted conversions, mean rounded half up
     if (boundary && (mode_next == OFFSET) && (mode != OFFSET)) offset_sum_next = 0;
-    if ((mode == OFFSET) && (cycle_next == 6) && (residue == COUNT)) begin
+    if ((mode == OFFSET) && bias_sync && (cycle_next == 6) && (residue == COUNT)) begin
       offset_sum_next = offset_total;
       if (index == 4) offset_next = 6'((offset_total + 8'sd2) >>> 2);
     end
@@ -285,7 +300,10 @@ module motnull_seq (
       index <= 0;
       residue <= NONE;
       {bias_meta, bias_sync} <= 2'b00;
-      {cal_meta, cal_sync} <= 2'b00;
+      {cal_meta, cal_sync, cal_last} <= 3'b000;
+      loaded <= 1'b0;
+      bias_dropped <= 1'b0;
+      residue_good <= 1'b0;
       {load_meta, load_sync} <= 2'b00;
       cal_pending <= 1'b0;
       load_pending <= 1'b0;
@@ -306,12 +324,14 @@ module motnull_seq (
 
       // Synchronisers
       {bias_meta, bias_sync} <= {bias_ok, bias_meta};
-      {cal_meta, cal_sync} <= {cal_start, cal_meta};
+      {cal_meta, cal_sync, cal_last} <= {cal_start, cal_meta, cal_sync};
       {load_meta, load_sync} <= {trim_load, load_meta};
 
       cal_pending <= !boundary && cal_request;
       load_pending <= !boundary && load_request;
       if (load_sync) load_value <= trim_in;
+      if (boundary && load_request) loaded <= 1'b1;
+      else if (cal_rise) loaded <= 1'b0;
 
       trim <= trim_next;
       trial <= trial_next;
@@ -321,8 +341,16 @@ module motnull_seq (
                    (offset_next == -6'sd32) || (offset_next == 6'sd31);
 
       // Correction
-      if (boundary) d1_prev <= d1;
-      dvalid <= (cycle_next == 6) && (residue == NORMAL);
+      // R19, the last edge at which the stage-1 groups still hold the code
+      if (cycle == LAST_CYCLE - 5'd1) d1_prev <= d1_held;
+      // A residue amplified while the bias was down, even for a moment, gives no DVALID
+      if (boundary) begin
+        residue_good <= bias_sync && !bias_dropped;
+        bias_dropped <= 1'b0;
+      end else if (!bias_sync) begin
+        bias_dropped <= 1'b1;
+      end
+      dvalid <= (cycle_next == 6) && (residue == NORMAL) && residue_good && bias_sync;
       if ((cycle_next == 6) && (residue == NORMAL)) dout <= corrected(d1_prev, d2, offset);
     end
   end
@@ -336,14 +364,13 @@ module motnull_seq (
     return code[9:0];
   endfunction
 
+  // Stage-2 code for the correction, read back at F5 while the groups still hold it
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      d1 <= 5'd0;
       d2 <= 6'd0;
       votes <= 3'd0;
     end else begin
-      d1 <= d1_next;
-      d2 <= d2_next;
+      if ((residue != NONE) && (cycle == 5)) d2 <= d2_live;
       votes <= votes_next;
     end
   end
@@ -352,13 +379,13 @@ module motnull_seq (
   // flop takes the wanted level XOR the other one, so phase = rise ^ fall.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) phase_rise <= frame_phases(39, BIAS_WAIT, 3'd0, NONE, 5'd0, 6'd0);
-    else phase_rise <= frame_phases(2 * cycle_next, mode_next, index_next, residue_next, d1, d2)
-                       ^ phase_fall;
+    else phase_rise <= frame_phases(2 * cycle_next, mode_next, index_next, residue_next,
+                                    d1_held, d2_held) ^ phase_fall;
   end
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) phase_fall <= '0;
-    else phase_fall <= frame_phases(2 * cycle + 1, mode, index, residue, d1_next, d2_next)
+    else phase_fall <= frame_phases(2 * cycle + 1, mode, index, residue, d1_live, d2_live)
                        ^ phase_rise;
   end
 

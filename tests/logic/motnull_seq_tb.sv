@@ -123,6 +123,14 @@ module motnull_seq_tb;
     return int'($floor(sum / 4.0 + 0.5));
   endfunction
 
+  // Codes the bench expects in store, known after each checked calibration or load
+  bit status_known = 1'b0;
+  int known_trim, known_offset;
+
+  // Trim searches started, a new one after 40 quiet cycles
+  int searches = 0;
+  int quiet_cycles = 1000;
+
   function automatic bit flag_of(input int trim, input int offset);
     return trim == 0 || trim == 63 || offset == -32 || offset == 31;
   endfunction
@@ -188,6 +196,16 @@ module motnull_seq_tb;
     #2.5;
     if (monitor_on) on_slot(rising);
     last = pins;
+  end
+
+  always @(posedge clk) begin
+    #1;
+    if (pins[EN1] && pins[CAL]) begin
+      if (quiet_cycles >= 40) searches++;
+      quiet_cycles = 0;
+    end else begin
+      quiet_cycles++;
+    end
   end
 
   task automatic on_slot(input bit rising);
@@ -283,9 +301,13 @@ module motnull_seq_tb;
     if (!pins[DVALID] && last[DVALID] && slot - dvalid_slot != 2)
       fail("DVALID not high for exactly one cycle");
 
-    // Status bus and flag against the stored codes
+    // Status bus, trim DAC code and flag against the codes the bench expects in store
     screen_checks++;
-    if (pins[STATUS +: 6] !== pins[TRIM +: 6]) screen_fail("STATUS trim differs from the trim DAC code");
+    if (status_known && (status_trim() != known_trim || status_offset() != known_offset ||
+                         int'(pins[TRIM +: 6]) != known_trim))
+      screen_fail($sformatf("STATUS %0d/%0d and trim DAC code %0d, stored codes %0d/%0d",
+                            status_trim(), status_offset(), int'(pins[TRIM +: 6]),
+                            known_trim, known_offset));
     if (pins[TRIM_FLAG] !== flag_of(status_trim(), status_offset()))
       screen_fail($sformatf("TRIM_FLAG %b with STATUS %h", pins[TRIM_FLAG], pins[STATUS +: 12]));
     if (pins[SPARE] !== 1'b0) fail("spare output not 0");
@@ -345,6 +367,7 @@ module motnull_seq_tb;
 
   task automatic pulse_cal_start();
     @(negedge clk);
+    status_known = 1'b0;
     cal_start = 1'b1;
     cycles(3);
     @(negedge clk);
@@ -363,6 +386,7 @@ module motnull_seq_tb;
 
   task automatic pulse_trim_load();
     @(negedge clk);
+    status_known = 1'b0;
     trim_load = 1'b1;
     cycles(3);
     @(negedge clk);
@@ -401,6 +425,9 @@ module motnull_seq_tb;
       screen_fail($sformatf("%s: trim DAC code %0d, expected %0d", what, int'(pins[TRIM +: 6]), trim));
     if (pins[TRIM_FLAG] !== flag_of(trim, offset))
       screen_fail($sformatf("%s: TRIM_FLAG %b", what, pins[TRIM_FLAG]));
+    status_known = 1'b1;
+    known_trim = trim;
+    known_offset = offset;
   endtask
 
   task automatic calibrate(input real ota_lsb, input real comp2_lsb, input string what);
@@ -447,24 +474,69 @@ module motnull_seq_tb;
     if (pins !== want) fail($sformatf("reset state %h, expected %h", pins, want));
   endtask
 
-  task automatic power_up(input int bias_delay, input bit check_idle);
-    int t_release, amps, quiet_bad;
-    bit ok, voted;
-    monitor_on = 1'b0;
-    rst_n = 1'b0;
-    bias_ok = 1'b0;
-    cycles(3);
-    reset_state_check();
+  // Samples whose DOUT was dropped on purpose never come out
+  task automatic forget_samples();
     queue_y.delete();
     queue_check.delete();
     queue_slot.delete();
     frame_h = -1;
     run_before = 1'b0;
-    if (bias_delay < 0) bias_ok = 1'b1;
+  endtask
+
+  task automatic hold_reset(input bit bias_high);
+    monitor_on = 1'b0;
+    status_known = 1'b0;
+    rst_n = 1'b0;
+    bias_ok = 1'b0;
+    cycles(3);
+    reset_state_check();
+    forget_samples();
+    bias_ok = bias_high;
     cycles(20);
     @(negedge clk);
     rst_n = 1'b1;
     monitor_on = 1'b1;
+  endtask
+
+  task automatic count_dvalid(input int n, output int count);
+    count = 0;
+    for (int i = 0; i < n; i++) begin
+      @(posedge clk);
+      #1;
+      if (pins[DVALID]) count++;
+    end
+  endtask
+
+  // BIAS_OK low for n cycles: no DVALID, no trim search, and the codes in store stay
+  task automatic bias_dropout(input int n, input string what);
+    int valid, searches_then;
+    searches_then = searches;
+    @(negedge clk);
+    bias_ok = 1'b0;
+    cycles(4);
+    status_known = 1'b1;
+    known_trim = status_trim();
+    known_offset = status_offset();
+    count_dvalid(n, valid);
+    if (valid != 0) fail($sformatf("%s: %0d DVALID cycles with BIAS_OK low", what, valid));
+    if (searches != searches_then) fail($sformatf("%s: trim search with BIAS_OK low", what));
+  endtask
+
+  // BIAS_OK back: a whole calibration follows
+  task automatic bias_return(input string what);
+    bit ok;
+    forget_samples();
+    status_known = 1'b0;
+    #3.3;
+    bias_ok = 1'b1;
+    wait_calibration(ok);
+    if (ok) check_calibration(what);
+  endtask
+
+  task automatic power_up(input int bias_delay, input bit check_idle);
+    int t_release, amps, quiet_bad;
+    bit ok, voted;
+    hold_reset(bias_delay < 0);
 
     // Nothing may move before BIAS_OK
     quiet_bad = 0;
@@ -622,6 +694,98 @@ module motnull_seq_tb;
     calibrate(-30.0, -3.0, "ends trim 63, OFFSET -32");
     model.comp1_offset = 0.4e-3;
     calibrate(0.1, 0.1, "back inside both ranges");
+    edge_sweep(15, 17);
+
+    // Mode changes: CAL_START acts on its rising edge only
+    note("CAL_START held high");
+    settle();
+    begin
+      int searches_then;
+      bit started;
+      searches_then = searches;
+      @(negedge clk);
+      status_known = 1'b0;
+      cal_start = 1'b1;
+      cycles(800);
+      @(negedge clk);
+      cal_start = 1'b0;
+      next_frame(ok);
+      if (searches - searches_then != 1)
+        fail($sformatf("CAL_START high for 40 frames gave %0d calibrations", searches - searches_then));
+      if (ok) check_calibration("CAL_START held high");
+    end
+
+    note("CAL_START during calibration");
+    settle();
+    model.comp1_offset = -2.1e-3;
+    set_offsets(0.3, -0.2);
+    begin
+      int searches_then;
+      bit started;
+      searches_then = searches;
+      pulse_cal_start();
+      wait_trim_search(started);
+      cycles(30);
+      pulse_cal_start();
+      cycles(60);
+      pulse_cal_start();
+      next_frame(ok);
+      if (searches - searches_then != 1)
+        fail($sformatf("CAL_START during calibration gave %0d calibrations", searches - searches_then));
+      if (ok) check_calibration("CAL_START during calibration");
+    end
+    edge_sweep(15, 17);
+
+    note("BIAS_OK falling during conversion");
+    settle();
+    bias_dropout(400, "BIAS_OK low in conversion");
+    begin
+      int valid;
+      @(negedge clk);
+      cal_start = 1'b1;
+      cycles(3);
+      @(negedge clk);
+      cal_start = 1'b0;
+      count_dvalid(200, valid);
+      if (valid != 0) fail("DVALID after CAL_START with BIAS_OK low");
+    end
+    bias_return("BIAS_OK back after conversion");
+    edge_sweep(15, 17);
+
+    note("BIAS_OK falling during the trim search");
+    settle();
+    model.comp1_offset = 4.4e-3;
+    set_offsets(-0.3, 0.4);
+    begin
+      bit started;
+      pulse_cal_start();
+      wait_trim_search(started);
+      cycles(25);
+      bias_dropout(300, "BIAS_OK low in the trim search");
+    end
+    bias_return("BIAS_OK back after the trim search");
+    edge_sweep(15, 17);
+
+    note("TRIM_LOAD before BIAS_OK");
+    settle();
+    hold_reset(1'b0);
+    begin
+      int searches_then, valid;
+      searches_then = searches;
+      trim_in = {6'd36, -6'sd3};
+      pulse_trim_load();
+      cycles(45);
+      check_status(36, -3, "load before BIAS_OK");
+      count_dvalid(200, valid);
+      if (valid != 0) fail("DVALID before BIAS_OK");
+      #3.3;
+      bias_ok = 1'b1;
+      next_frame(ok);
+      if (!ok) fail("no conversion after BIAS_OK with loaded codes");
+      if (searches != searches_then) fail("trim search after a load before BIAS_OK");
+      check_status(36, -3, "loaded codes after BIAS_OK");
+      expected_offset = -3;
+    end
     edge_sweep(15, 17);
     settle();
     cycles(60);
