@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 
-.PHONY: all deps build staircase test signoff unit pending blocks clean
+.PHONY: all deps build staircase test signoff unit pending blocks clean crossings powerup
 
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blk_*.sp) benches/cp1.sp
@@ -30,8 +30,22 @@ deps:
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each whole; a failed one fails the target after the rest ran
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+
 signoff: build
-	signoff run signoff/adc.toml
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# outside CI: one bench at the crossed corners, and the power-up run
+CROSSED_CORNERS := ss_hot_low,ss_cold_high,ff_hot_low,ss_cold_rclow,ff_hot_rchigh,sf,fs
+CROSSING_BENCHES := startup loop settle stress decision
+
+crossings: build
+	signoff sim runs/extra.toml $(CROSSING_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossings
+
+powerup: build
+	signoff sim runs/extra.toml powerup --corner $(CORNER) --out build/powerup/$(CORNER)
 
 pending:
 	@cat signoff/pending

@@ -2,7 +2,7 @@
 .include $ROOT/benches/levels.inc
 
 * sequencer supply
-vddd vddd 0 {vddd}
+vddd vddd 0 pwl(0 {vddd*supply_start} {supply_ramp} {vddd})
 vssd vssd 0 0
 
 * 100 MHz clock through 50 ohm, rising edges at 5 ns + n x 10 ns, 100 ps from 10% to 90%.

@@ -5,8 +5,13 @@
 .param vcm = 0.9
 .param lsb = {1.6/1024}
 
+* Supplies start at supply_start times their value and ramp in supply_ramp; a power-up deck
+* lowers the first and lengthens the second with alterparam.
+.param supply_start = 1
+.param supply_ramp = 1n
+
 * analog supply
-vdda vdda 0 {vdd}
+vdda vdda 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
 vssa vssa 0 0
 
 * references and VCM, 10 ohm and 2 nH each

@@ -30,7 +30,7 @@ rhcm hcm xamp.cmc 1e9
 
 .control
 set num_threads=1
-save aoutp aoutn topp topn xamp.cmc lp ln vinjp#branch vinjn#branch vmp#branch vmn#branch
+save aoutp aoutn vcm topp topn xamp.cmc lp ln vinjp#branch vinjn#branch vmp#branch vmn#branch
 
 * state at the end of amplify
 tran 50p 200n
@@ -39,6 +39,7 @@ meas tran tn find v(topn) at=200n
 meas tran cm find v(xamp.cmc) at=200n
 meas tran op_t find v(aoutp) at=200n
 meas tran on_t find v(aoutn) at=200n
+meas tran vcm_t find v(vcm) at=200n
 set hp = "$&tp"
 set hn = "$&tn"
 set hc = "$&cm"
@@ -46,6 +47,7 @@ let dd_t = op_t - on_t
 let dc_t = (op_t + on_t)/2
 set ddt = "$&dd_t"
 set dct = "$&dc_t"
+set vcmt = "$&vcm_t"
 
 * The held levels are trimmed until the operating point gives the transient's outputs. Values
 * cross plots as strings, because every op opens a plot of its own. The output common mode is a
@@ -91,7 +93,7 @@ alter vhcm = $hc
 op
 let held_diff_mv = 1000*(v(aoutp) - v(aoutn) - $ddt)
 let held_cm_mv = 1000*((v(aoutp) + v(aoutn))/2 - $dct)
-let out_cm_mv = 1000*($dct - 0.9)
+let out_cm_mv = 1000*($dct - $vcmt)
 set heldd = "$&held_diff_mv"
 set heldc = "$&held_cm_mv"
 set outcm = "$&out_cm_mv"

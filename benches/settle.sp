@@ -13,10 +13,10 @@ vjoinn xoutn aoutn 0
 
 .control
 set num_threads=1
-save aoutp aoutn
+save aoutp aoutn vcm
 tran 50p 1.2u
 let vd = v(aoutp)-v(aoutn)
-let vc = (v(aoutp)+v(aoutn))/2-0.9
+let vc = (v(aoutp)+v(aoutn))/2-v(vcm)
 meas tran up_end find vd at=200n
 meas tran up_final find vd at=1.2u
 meas tran up_cm find vc at=200n
@@ -25,7 +25,7 @@ alterparam dn = 1
 reset
 tran 50p 1.2u
 let vd = v(aoutp)-v(aoutn)
-let vc = (v(aoutp)+v(aoutn))/2-0.9
+let vc = (v(aoutp)+v(aoutn))/2-v(vcm)
 meas tran dn_end find vd at=200n
 meas tran dn_final find vd at=1.2u
 meas tran dn_cm find vc at=200n

@@ -1,8 +1,8 @@
 Design review
 =============
 
-Each finding below is a failing case that was worked through the plan before design work, from
-the specification and the plan alone, with its severity, the fix now in the design, and the bench
+Each finding below is a failing case that was worked through the Motnull architecture before
+design work, from the specification and the architecture alone, with its severity, the fix now in the design, and the bench
 or pending row that covers it. No limit of the specification was eased.
 
 First review

@@ -27,7 +27,7 @@ A switch whose terminals sit between 0.7 V and 1.1 V is a transmission gate of `
 | comp2 | `inp inn clk out out_b vdda vssa` |
 | drv | `in out out_b vdda vssa`, parameter `wn` (output stage NMOS width, um) |
 | clkbuf | `clk_in clk en1 en2 clk1 clk2 vdda vssa` |
-| motnull_adc | see the README |
+| motnull_adc | `vdda vssa vddd vssd inp inn vrefp1 vrefn1 vrefp2 vrefn2 vcm clk rst_n cal_start trim_load trim_in11 .. trim_in0 dout9 .. dout0 dvalid status11 .. status0 trim_flag` |
 
 Group 1 is the 48-unit group and group 5 the 3-unit group in both arrays. In cdac1 and cdac2, `upK` takes the P-side bottoms of group K to `vrefp` and the N-side bottoms to `vrefn`, `dnK` does the opposite, and `midK` holds both at `vcm`. A decision of 1 always switches its group with `dn`, because both comparators output 1 when their P top plate is higher.
 

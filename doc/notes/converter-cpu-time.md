@@ -1,6 +1,6 @@
 # Whole-converter runs take longer than the CI budget
 
-The plan budgets 5 CPU-minutes for each whole-converter run at tt. The first complete run of `benches/staircase.sp` at tt (schematic netlists, sequencer in d_cosim, 4.02 us simulated) took 14.7 CPU-minutes through `signoff sim`, and converted all eight levels to their ideal codes.
+The Motnull architecture (section Budgets) allows 5 CPU-minutes for each whole-converter run at tt. The first complete run of `benches/staircase.sp` at tt (schematic netlists, sequencer in d_cosim, 4.02 us simulated) took 14.7 CPU-minutes through `signoff sim`, and converted all eight levels to their ideal codes.
 
 The cost is in the transistors and in the time steps. Each Newton iteration loads about 575 MOSFETs (about 4 ms), a time point takes about 3.3 iterations, and every cycle has 100 or more time points, about 25 of them at each clock edge even in quiet cycles. A pulse source puts four breakpoints into every clock cycle, and each breakpoint restarts the time step from a small value.
 
