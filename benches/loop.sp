@@ -5,8 +5,13 @@ Motnull resamp amplify-phase loop gain, differential and common mode
 * The operating point is the circuit's own state at R19: a transient of the same deck gives the
 * levels of the floating nodes (top plates, CMFB sense node), which are then held through 1 Gohm
 * from fixed sources, trimmed until the held point gives the transient's outputs.
-.param up = 0
-.param dn = 0
+* stage-1 code 10000, whose bottoms sit on the reference switches: with every group at mid the
+* mid switches put a zero near 37 MHz into the feedback factor, whose phase lead flatters the margin
+.param g1 = -1
+.param g2 = 1
+.param g3 = 1
+.param g4 = 1
+.param g5 = 1
 .param held = 1
 
 .include $ROOT/benches/levels.inc

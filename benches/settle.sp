@@ -2,8 +2,11 @@ Motnull resamp settling in amplify, residues of +50 mV and -50 mV
 * Group 4 of stage 1 leaves a residue of about +-51 mV, the whole +-0.2 V output. Amplify is held
 * for 1 us past R19, so the error at R19 is taken against the value 1 us later.
 .options reltol=1e-4
-.param up = 1
-.param dn = 0
+.param g1 = 0
+.param g2 = 0
+.param g3 = 0
+.param g4 = 1
+.param g5 = 0
 .param held = 0
 
 .include $ROOT/benches/levels.inc
@@ -20,8 +23,7 @@ let vc = (v(aoutp)+v(aoutn))/2-v(vcm)
 meas tran up_end find vd at=200n
 meas tran up_final find vd at=1.2u
 meas tran up_cm find vc at=200n
-alterparam up = 0
-alterparam dn = 1
+alterparam g4 = -1
 reset
 tran 50p 1.2u
 let vd = v(aoutp)-v(aoutn)

@@ -71,7 +71,10 @@ xref_p1 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd
 xref_p2 vbn vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ PMOS unit
 xref_n1 vbn vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ NMOS unit, LVT for headroom at 1.62 V
 xref_n2 vbp vbn nr vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ four NMOS units
-xrref nr vssa vssa sky130_fd_pr__res_high_po w=1 l=21  $ about 7.2 kohm, sets the current and the OTA's gm
+* The kit draws high_po only in fixed widths, so both resistors are the 1.41 um type, at the
+* lengths that give the values of the former 1 um bodies (7.04 k and 8.45 k at tt) within 0.4%
+* at every corner.
+xrref nr vssa vssa sky130_fd_pr__res_high_po_1p41 l=29.5  $ about 7.0 kohm, sets the current and the OTA's gm
 
 * start-up
 * st stays high, and kicks current from vbp into vbn, until the reference pulls it low.
@@ -90,22 +93,11 @@ xcb_n2 vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2.5 ad=0.29 as=0.29
 * current until the reference passes about 75% of its operating value.
 xok_p det vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one PMOS unit
 xok_n det vbn nd vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ as ref_n2
-xrok nd vssa vssa sky130_fd_pr__res_high_po w=1 l=25.4  $ 1.2 times xrref, heads included
+xrok nd vssa vssa sky130_fd_pr__res_high_po_1p41 l=35.6  $ 1.2 times xrref, heads included
 xok_clr det st vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds det low before start-up
 xok_i1n okb det vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ logic inverter
 xok_i1p okb det vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ logic inverter
 xok_i2n bias_ok okb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the sequencer input
 xok_i2p bias_ok okb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the sequencer input
 
-* wire loads, estimate
-cwinp inp vssa 5f
-cwinn inn vssa 5f
-cwoutp outp vssa 15f
-cwoutn outn vssa 15f
-cwfoldp foldp vssa 5f
-cwfoldn foldn vssa 5f
-cwtail tail vssa 5f
-cwcmc cmc vssa 5f
-cwbias vbn vssa 10f
-cwbiasp vbp vssa 10f
 .ends resamp
