@@ -3,32 +3,55 @@
 .subckt bootsw in out on on_b vdda vssa
 
 * sampling switch
-xsw out gate in vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 60 ohm into 4.4 pF, 0.3 ns tracking constant
+* Its p-well sits in a deep n-well and follows the bottom plate, so the gate never sees more
+* than the capacitor voltage against any terminal.
+xsw out gate in bot sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 65 ohm into 4.4 pF
 
-* bootstrap capacitor, bottom plate on the input side
-xcb top bot sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 295 fF, about 6 times the gate node, so the gate sits 0.85 VDDA above the input
+* bootstrap capacitor
+xcb top bot sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 520 fF, about 10 times the gate node
 
-* charge the capacitor to VDDA while off
-xpc top gate vdda top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ n-well on the top plate, which is the highest node in both phases
-xnb bot on_b vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* precharge while off
+xpc top gate vdda top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ n-well on the top plate, the highest node in both phases
+xnb bot late_b vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* connect the capacitor between input and gate while on
-xni bot gate in vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts the bottom plate to the input within 1 ns
-xpg gate ctl top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges the gate node, about 50 fF, in well under 1 ns
-
-* control of xpg: VDDA while off, follows the bottom plate while on
+* gate path from the top plate
+xpg gate ctl top top sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpz ctl on vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnz ctl on bot vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pulls ctl to the grounded bottom plate first, which starts the boost
+xnz ctl on bot vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* gate discharge while off
-xng1 gate vdda mid vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode keeps xng2 within VDDA of stress while the gate is boosted
-xng2 mid on_b vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the switch in about 0.1 ns
+* bottom plate to the input, only while both on and late are high
+xtn1 in late tn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtn2 tn on bot vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtp1 in late_b tp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtp2 tp on_b bot vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* gate discharge
+xng1 gate vdda mid mid sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode in its own isolated p-well on its source
+xng2 mid on_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bottom-plate timing
+* late_b falls slowly after on rises, so the bottom plate stays grounded until the gate has its
+* charge, and rises one stage after on falls, once the input path is open.
+xdn late_b on vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdp late_b on vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xln late late_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlp late late_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42
+xcl late_b vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ slows the falling edge and takes the kick from on
+cwlt late vssa 10f $ wire and a slower edge into the input path
+
+* deep n-well on VDDA under the two isolated p-wells
+* The p-well junctions are estimated capacitors (0.38 fF/um2, 0.37 fF/um at zero bias), because
+* the kit's pw2dn diode stalls the transient here. The stress bench checks that they never conduct.
+cwsw bot vdda 26f $ switch p-well, 14 x 2.6 um
+cwng mid vdda 8f $ cascode p-well, 3 x 2 um
 
 * estimated wire loads
 cwgate gate vssa 3f
 cwtop top vssa 2f
 cwbot bot vssa 2f
-cwctl ctl vssa 1f
+cwctl ctl vssa 5f
+cwmid mid vssa 5f
 cwout out vssa 5f
+cwlate late_b vssa 2f
 
 .ends bootsw
