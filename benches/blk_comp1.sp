@@ -2,12 +2,9 @@
 
 .param code=32 vofs=0 vspan=0.02 vstep=0 tramp=800n
 
-* supplies, the comparator on its own source for its energy
-vdd vdda 0 {vdd}
+* supplies and references, the comparator on its own source for its energy
+.include $ROOT/benches/levels.inc
 vddc vddc 0 {vdd}
-vss vssa 0 0
-vcmsrc vcm0 0 0.9
-rvcm vcm0 vcm 10
 
 * clock through a two-inverter buffer, 100 MHz
 vck ck0 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
@@ -58,7 +55,7 @@ r3b d3_b b3_b 1k
 r2b d2_b b2_b 1k
 r1b d1_b b1_b 1k
 r0b d0_b b0_b 1k
-xdac b5 b5_b b4 b4_b b3 b3_b b2 b2_b b1 b1_b b0 b0_b trimp trimn vdda vssa trimdac
+xdac b5 b5_b b4 b4_b b3 b3_b b2 b2_b b1 b1_b b0 b0_b trimp trimn vrefp1 vssa trimdac
 
 * device under test, outputs into the sequencer's input stage
 xdut inp inn trimp trimn clk out out_b vddc vssa comp1

@@ -6,7 +6,7 @@
 .param pol = 1
 
 * clock as in the converter: 100 MHz through 50 ohm into the clock buffer, rising edges at 5 ns + n x 10 ns
-bclk clks 0 v = {vdd/2}*(1 + tanh(35*sin(2*pi*1e8*(time - 5n))))
+vclk clks 0 pulse(0 {vdd} {5n - 62.5p} 125p 125p {5n - 125p} 10n)
 rclk clks clkin 50
 ren1 en1 vssa 1k
 ren2 en2 vdda 1k

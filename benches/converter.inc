@@ -5,10 +5,11 @@
 vddd vddd 0 pwl(0 {vddd*supply_start} {supply_ramp} {vddd})
 vssd vssd 0 0
 
-* 100 MHz clock through 50 ohm, rising edges at 5 ns + n x 10 ns, 100 ps from 10% to 90%.
-* The edges are tanh-shaped rather than a pulse's ramps: a pulse puts four breakpoints into every
-* cycle, each restarting the time step, which made the whole-converter runs 20% longer.
-bclk clks 0 v = {vdd/2}*(1 + tanh(35*sin(2*pi*1e8*(time - 5n))))
+* 100 MHz clock through 50 ohm, rising edges crossing half supply at 5 ns + n x 10 ns, 100 ps
+* from 10% to 90%. A pulse source, because its breakpoints put time points on every comparator
+* evaluation. A breakpoint-free tanh clock was 20% faster but let the time step run across
+* comp1's evaluation, and the trim search then followed integration error.
+vclk clks 0 pulse(0 {vdd} {5n - 62.5p} 125p 125p {5n - 125p} 10n)
 rclk clks clk 50
 
 * KLU and device bypass, with the 5 ns maximum step of the decks, took 29% off a 600 ns window

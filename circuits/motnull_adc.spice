@@ -17,7 +17,7 @@ xdac1 topp topn aoutp aoutn vrefp1 vrefn1 vcm
 + s1_mid1 s1_mid1_b s1_mid2 s1_mid2_b s1_mid3 s1_mid3_b s1_mid4 s1_mid4_b s1_mid5 s1_mid5_b
 + cf_amp cf_amp_b cf_vcm cf_vcm_b vdda vssa cdac1
 xcmp1 topp topn trimp trimn clk1 c1out c1out_b vdda vssa comp1
-xtrim trim5 trim5_b trim4 trim4_b trim3 trim3_b trim2 trim2_b trim1 trim1_b trim0 trim0_b trimp trimn vdda vssa trimdac
+xtrim trim5 trim5_b trim4 trim4_b trim3 trim3_b trim2 trim2_b trim1 trim1_b trim0 trim0_b trimp trimn vrefp1 vssa trimdac
 
 * residue amplifier
 xamp topp topn aoutp aoutn vcm amp amp_b rstin rstin_b rst rst_b bias_ok vdda vssa resamp

@@ -51,20 +51,22 @@ xsinkp sinkp cmc vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7
 xsinkn sinkn cmc vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ as sinkp
 
 * common-mode sense, 0.2 pF each
-xcsp outp cmc sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ against about 0.45 pF of sink gates, about half the output CM reaches cmc
-xcsn outn cmc sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85  $ as xcsp
+xcsp outp cmc sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1  $ 0.3 pF against about 0.45 pF of sink gates; a replica error at cmc reaches the outputs divided by this ratio
+xcsn outn cmc sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1  $ as xcsp
 xswcm_n cmc rst cmref vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 12 kohm at ss_cold, presets cmc while rst holds the outputs at VCM
 xswcm_p cmc rst_b cmref vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the NMOS to cancel its charge
 
-* output branch replica, one eighth of a half circuit
+* output branch replica, half of a half circuit
 * Its sink is diode-connected through the cascode, so cmref is the gate voltage at which the sinks
-* carry exactly what the sources leave over. The sense caps are preset to it every frame.
-xrep_src rfold vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ two source units
-xrep_in rfold vcm rtail vssa sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58  $ one input finger, gate at VCM
-xrep_tail rtail vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ one tail unit
-xrep_pcas cmref vbpc rfold vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ one cascode finger
-xrep_ncas cmref vbnc rsink vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one cascode finger
-xrep_sink rsink cmref vssa vssa sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one sink finger
+* carry exactly what the sources leave over. The sense caps are preset to it every frame. Its
+* mismatch against the OTA sets the output common mode in amplify, which an eighth-size replica
+* left 12 to 24 mV off at ss_cold, so it is drawn at half size.
+xrep_src rfold vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9  $ eight source units
+xrep_in rfold vcm rtail vssa sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=4 ad=4.35 as=6.525 pd=32.16 ps=48.24  $ four input fingers, gate at VCM
+xrep_tail rtail vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48  $ four tail units
+xrep_pcas cmref vbpc rfold vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=1.5 nf=4 ad=11.6 as=17.4 pd=82.32 ps=123.48  $ four cascode fingers
+xrep_ncas cmref vbnc rsink vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48  $ four cascode fingers
+xrep_sink rsink cmref vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48  $ four sink fingers
 
 * reference, beta multiplier with K = 4, 10 uA a branch at tt
 xref_p1 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ PMOS unit, L 2 for mirror accuracy
