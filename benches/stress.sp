@@ -70,8 +70,8 @@ xamp topp topn aoutp aoutn vcm amp amp_b rstin rstin_b rst rst_b bias_ok vdda vs
 .control
 set num_threads=1
 save sp sn inp inn topp topn samp samp_b vdda vssa
-+ xbsp.gate xbsp.top xbsp.bot xbsp.ctl xbsp.mid xbsp.tn xbsp.tp xbsp.late_b xbsp.late
-+ xbsn.gate xbsn.top xbsn.bot xbsn.ctl xbsn.mid xbsn.tn xbsn.tp xbsn.late_b xbsn.late
++ xbsp.gate xbsp.top xbsp.bot xbsp.ctl xbsp.mid xbsp.tn xbsp.tp xbsp.late_b xbsp.late xbsp.ons xbsp.off
++ xbsn.gate xbsn.top xbsn.bot xbsn.ctl xbsn.mid xbsn.tn xbsn.tp xbsn.late_b xbsn.late xbsn.ons xbsn.off
 tran 200n 13.2u 0 400p
 
 * terminals by side
@@ -92,6 +92,8 @@ let tn_p = v(xbsp.tn)
 let tp_p = v(xbsp.tp)
 let late_b_p = v(xbsp.late_b)
 let late_p = v(xbsp.late)
+let ons_p = v(xbsp.ons)
+let off_p = v(xbsp.off)
 let in_n = v(inn)
 let out_n = v(topn)
 let gate_n = v(xbsn.gate)
@@ -103,9 +105,12 @@ let tn_n = v(xbsn.tn)
 let tp_n = v(xbsn.tp)
 let late_b_n = v(xbsn.late_b)
 let late_n = v(xbsn.late)
+let ons_n = v(xbsn.ons)
+let off_n = v(xbsn.off)
 
 * highest voltage across two terminals of one device
-* xcl shares its nodes with xdn, so the xdn set covers it.
+* Each MIM shares its nodes with a transistor set below (xcon with xdn, xcoff with xng2, xcl with
+* xdn, xclt with xln). The poly resistors sit on field oxide, so only their two ends are counted.
 let vterm = 0
 foreach s p n
   * xsw
@@ -143,16 +148,29 @@ foreach s p n
       let vterm = (vterm + d + abs(vterm - d)) / 2
     end
   end
+  * xron xroff
+  foreach a on_$s ons_$s
+    foreach b on_$s ons_$s
+      let d = vecmax(abs($a - $b))
+      let vterm = (vterm + d + abs(vterm - d)) / 2
+    end
+  end
+  foreach a on_b_$s off_$s
+    foreach b on_b_$s off_$s
+      let d = vecmax(abs($a - $b))
+      let vterm = (vterm + d + abs(vterm - d)) / 2
+    end
+  end
   * xpz
-  foreach a ctl_$s on_$s supply
-    foreach b ctl_$s on_$s supply
+  foreach a ctl_$s ons_$s supply
+    foreach b ctl_$s ons_$s supply
       let d = vecmax(abs($a - $b))
       let vterm = (vterm + d + abs(vterm - d)) / 2
     end
   end
   * xnz
-  foreach a ctl_$s on_$s bot_$s ground
-    foreach b ctl_$s on_$s bot_$s ground
+  foreach a ctl_$s ons_$s bot_$s ground
+    foreach b ctl_$s ons_$s bot_$s ground
       let d = vecmax(abs($a - $b))
       let vterm = (vterm + d + abs(vterm - d)) / 2
     end
@@ -165,8 +183,8 @@ foreach s p n
     end
   end
   * xtn2
-  foreach a tn_$s on_$s bot_$s ground
-    foreach b tn_$s on_$s bot_$s ground
+  foreach a tn_$s ons_$s bot_$s ground
+    foreach b tn_$s ons_$s bot_$s ground
       let d = vecmax(abs($a - $b))
       let vterm = (vterm + d + abs(vterm - d)) / 2
     end
@@ -179,8 +197,8 @@ foreach s p n
     end
   end
   * xtp2
-  foreach a tp_$s on_b_$s bot_$s supply
-    foreach b tp_$s on_b_$s bot_$s supply
+  foreach a tp_$s off_$s bot_$s supply
+    foreach b tp_$s off_$s bot_$s supply
       let d = vecmax(abs($a - $b))
       let vterm = (vterm + d + abs(vterm - d)) / 2
     end
@@ -193,22 +211,22 @@ foreach s p n
     end
   end
   * xng2
-  foreach a mid_$s on_b_$s ground
-    foreach b mid_$s on_b_$s ground
+  foreach a mid_$s off_$s ground
+    foreach b mid_$s off_$s ground
       let d = vecmax(abs($a - $b))
       let vterm = (vterm + d + abs(vterm - d)) / 2
     end
   end
-  * xdn xcl
-  foreach a late_b_$s on_$s ground
-    foreach b late_b_$s on_$s ground
+  * xdn
+  foreach a late_b_$s ons_$s ground
+    foreach b late_b_$s ons_$s ground
       let d = vecmax(abs($a - $b))
       let vterm = (vterm + d + abs(vterm - d)) / 2
     end
   end
   * xdp
-  foreach a late_b_$s on_$s supply
-    foreach b late_b_$s on_$s supply
+  foreach a late_b_$s ons_$s supply
+    foreach b late_b_$s ons_$s supply
       let d = vecmax(abs($a - $b))
       let vterm = (vterm + d + abs(vterm - d)) / 2
     end

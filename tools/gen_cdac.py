@@ -71,13 +71,14 @@ def cdac1():
             index += count
             w_ref_p = round(max(0.5, 21.0 * count / 48), 2)
             w_ref_n = round(max(0.5, 5.0 * count / 48), 2)
-            w_mid = scaled(8.0, count)
+            w_mid = scaled(12.0, count)
             lines.append(mos(f"sp{side}{k}", bot, f"{to_vrefp}{k}_b", "vrefp", "vdda", PMOS, w_ref_p, 0.15,
                              "about 300 ohm per 48 units at ss_cold, 0.5 ns into the group"))
             lines.append(mos(f"sn{side}{k}", bot, f"{to_vrefn}{k}", "vrefn", "vssa", NMOS, w_ref_n, 0.15,
                              "about 300 ohm per 48 units at ss_cold"))
             lines += tg(f"sm{side}{k}", bot, "vcm", (f"mid{k}", w_mid),
-                        "2.6 kohm per 48 units at ss_cold, settles within the 45 ns before sampling ends")
+                        "1.7 kohm per 48 units at ss_cold, because the input's tracking current flows here "
+                        "(8 um gave -70 dBc THD at ss_cold)")
             lines.append(f"cw{side}{k} {bot} vssa {2 + 0.5 * count:g}f $ bottom plate and wire, estimate")
         lines.append("* Cf, 32 units")
         lines += units(f"c{side}", top, f"f{side}", 32, 4, index)

@@ -29,18 +29,8 @@ Runs of the `stress` bench (65 frames of 200 ns, full-scale 2.42 MHz input from 
 
 The tracking error is taken 38.5 ns into a window whose held value started at the opposite extreme, at an input peak. It stays under half an LSB (0.78 mV) at every corner.
 
-## What is still open
+## Later changes
 
-At ff_hot the highest terminal voltage is 2.047 V against 1.98 V. The boosted nodes no longer set it. In an 11-frame scratch run of the same deck at ff_hot the switch itself reaches 1.87 V and the capacitor exactly VDDA, and every excess above 1.98 V is a kick of a few tens of mV at a rail-to-rail edge:
-
-| Pair | Voltage | Cause |
-|---|---|---|
-| `xpg` gate to `ctl` | 2.046 V | the rising edge of `on` kicks `ctl` 66 mV above VDDA through `xnz` and `xpz` while the gate is still at VSSA |
-| NMOS gated by `on_b`, gate to body | 2.018 V | the sampling driver passes VDDA by 39 mV, because its first inverter couples the 100 ps input edge into `on_b` |
-| `xpc` gate to top plate, `xng1` gate to drain | 2.01 V | the gate dips about 30 mV below VSSA when `on_b` falls |
-
-The driver's overshoot alone puts every device with its gate on `on` or `on_b` above 1.98 V, whatever the switch does, so a limit equal to the highest VDDA cannot be met at ff_hot without a slower or clamped driver. At ss_cold the largest figure, 1.965 V, is the cascode `xng1` between the falling gate and `mid` at turn-off (1.94 V in the scratch run), which leaves little margin.
-
-At ss_cold the THD is -69.4 dBc, outside the -70 dBc target, and the previous switch gives -68.9 dBc on the same load. The cause is the load, not the switch. The tracking current flows through the stage-1 bottom-plate switches to VCM, which are weakest at ss_cold. With those switches four times wider (a scratch copy of `cdac1`, 16-frame version of the deck at 2.19 MHz, ss_cold) the THD went from -72 dBc to -87 dBc.
+The figures above are those of this repair. Two things stayed open after it, and both are handled in the note on edge kicks past the rails. At ff_hot the highest terminal voltage, 2.047 V, came from kicks of a few tens of mV at the rail-to-rail edges (the sampling driver's own overshoot, `ctl` kicked above VDDA, the gate kicked below VSSA), not from a boosted node. At ss_cold the THD of -69.4 dBc was set by the stage-1 bottom-plate switches to VCM, which carry the tracking current and are weakest there. In a scratch copy of `cdac1` with those switches four times wider (16-frame version of the deck at 2.19 MHz, ss_cold) the THD went from -72 dBc to -87 dBc.
 
 The stage-1 top-plate parasitic with the new switch is 84.0 fF (`benches/cp1.sp`, tt, schematic), the same as before, so REF1 does not move.
