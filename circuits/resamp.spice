@@ -50,7 +50,7 @@ xncasn outn vbnc sinkn vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=
 xsinkp sinkp cmc vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ CMFB controlled, L 1 keeps the gate load of the sense caps low
 xsinkn sinkn cmc vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ as sinkp
 
-* common-mode sense, 0.2 pF each
+* common-mode sense, 0.3 pF each
 xcsp outp cmc sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1  $ 0.3 pF against about 0.45 pF of sink gates; a replica error at cmc reaches the outputs divided by this ratio
 xcsn outn cmc sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1  $ as xcsp
 xswcm_n cmc rst cmref vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 12 kohm at ss_cold, presets cmc while rst holds the outputs at VCM

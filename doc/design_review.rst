@@ -107,3 +107,95 @@ Second review
      - high
      - The offset is the mean code less 511.5, so codes 510 to 513 pass and 509 or 514 fail.
      - ``offset`` bench; the model will use the same definition
+
+Review of the first cut
+-----------------------
+
+The netlists, benches and run logs of the first cut were read and its short benches rerun at
+all three corners. Each finding below comes with the case that failed, and the run that now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Bootstrapped switch at ff_hot with a full-scale 2.42 MHz input: 0.2 ns after ``on`` rises
+       the capacitor's bottom plate falls to -0.46 V and its top plate 0.51 V below VDDA, n+
+       drains and a p+ source forward-bias, and devices see up to 2.43 V.
+     - high
+     - Bottom plate held grounded until the gate has its charge, input joined through an LVT
+       gate that never sees the boosted node, switch body isolated in a deep n-well on the
+       bottom plate, 520 fF capacitor, gentler discharge, and the phases shaped locally by an
+       RC so that no device touches the shared driver's ringing outputs.
+     - ``stress`` bench, rows ``bootsw_forward_bias`` (met at every corner) and
+       ``bootsw_terminal_voltage`` (met at tt and ss_cold, 2.004 V at ff_hot, pending with two
+       recorded attempts); fault ``bootsw_bottom_plate_early``
+   * - L2
+     - No row saw comp1's trim, and its search ended five steps apart between two integration
+       tolerances; the trim DAC was a step short 40 ns after a 48 to 16 step at ss_cold.
+     - high
+     - Cause: the breakpoint-free tanh clock of the converter decks let the time step run
+       across comp1's evaluation. The clock is now a pulse source. The trim DAC settles to a
+       quarter step for every search move, and the offset deck prints the stored trim code.
+     - ``trim`` bench with mismatch, rows ``trim_residual`` and ``trim_range_sigma``;
+       ``offset`` (``trim_code``)
+   * - L3
+     - Output common mode at the end of amplify outside +-20 mV. Traced to mismatch between the
+       eighth-size CMFB replica and the OTA, amplified by the sense divider (-11.6, +21.9 and
+       +24.3 mV over three mismatch samples of ``settle`` at ss_cold).
+     - medium
+     - Replica at half of a half circuit with the OTA's finger widths, sense capacitors 0.3 pF.
+     - row ``amp_output_cm`` on ``settle`` at every corner; ``offset`` prints the converter's
+       own ``out_cm_mv`` under mismatch
+   * - L4
+     - The loop bench held the CMFB node with a behavioural source and tied the top plates to
+       the outputs, and GBW used the feedback factor at 1 kHz, 6 to 13% high.
+     - medium
+     - Operating point taken from a transient of the same deck at the end of amplify and held
+       through 1 Gohm from fixed sources; GBW from the feedback factor at crossover.
+     - ``loop`` (``beta_crossover``, ``held_diff_mv``, ``held_cm_mv``)
+   * - L5
+     - The switch bench loaded the switch with a grounded MIM; settle and loop left comp1, the
+       switches and the calibration switch off the top plates.
+     - medium
+     - One amplify fixture (``benches/amplify.inc``) with every block on the top plates and
+       CDAC2 and comp2 on the outputs; the stress bench drives the real stage-1 array, comp1,
+       calibration switch and resamp; the start-up bench carries both arrays.
+     - ``loop``, ``settle``, ``stress``, ``startup``
+   * - L6
+     - The trim DAC's common mode followed VDDA, so the trim gain doubled at ff_hot.
+     - medium
+     - Each side is a divider from VREFP1 centred on VCM.
+     - ``blk_trimdac`` and ``trim``: common mode 0.900 V at every corner, referred step within
+       -0.5% and +3.4% of tt
+   * - L7
+     - No transistor run went through power-up, BIAS_OK gating and the calibration after it.
+     - medium
+     - ``make powerup`` ramps both supplies, releases RST_N before BIAS_OK and converts after
+       calibration.
+     - power-up runs at ss_cold and ff_hot, recorded in the power-up note
+   * - L8
+     - CAL_START was level-triggered, a BIAS_OK loss kept DVALID and let the search store codes,
+       and each decision was registered twice at one edge.
+     - low
+     - Rising-edge CAL_START, bias wait with DVALID and codes held on a BIAS_OK loss, loads kept
+       through it, and one capture of every decision in the phase flop that uses it.
+     - logic bench cases for each mode change; STATUS checked against the stored codes in
+       every half cycle
+   * - L9
+     - The post-processor accepted two supply lines and a conversion numbered 1.7.
+     - low
+     - Both refused, as are repeated conversions and codes between two values.
+     - ``tests/test_measure.py``
+   * - L10
+     - REF1 stood in three places with two values, and documents cited the plan loosely.
+     - low
+     - One include, ``benches/levels.inc``, for supplies, references and VCM; documents cite
+       the Motnull architecture by title.
+     - every deck includes it

@@ -173,7 +173,7 @@ proc riser {net x low high} {
 }
 
 # rows, channels and tracks, bottom up
-set edge 42.6
+set edge 49.0
 set y_res 0.0
 set y_rail 2.6
 
@@ -194,7 +194,7 @@ set last [channel 2 [expr {$top_b + 0.6}] {
 }]
 set y_c [expr {$last + 1.0}]
 set y_mim [expr {$y_c - 0.44}]
-set top_c [expr {$y_mim + 10.25}]
+set top_c [expr {$y_mim + 12.5}]
 
 set last [channel 3 [expr {$top_c + 1.5}] {
     {sinkn sinkp} {outn outp} {vssa} {vcm} {cmc okb} {cmref bias_ok} {rsink} {} {}
@@ -210,7 +210,7 @@ set last [channel 4 [expr {$top_p2 + 0.6}] {
 set y_p1 [expr {$last + 1.0}]
 set top_p1 [expr {$y_p1 + 8}]
 
-set last [channel 5 [expr {$top_p1 + 0.6}] {{foldp foldn} {vdda}}]
+set last [channel 5 [expr {$top_p1 + 0.6}] {{foldp foldn} {vdda} {rfold}}]
 set y_top [expr {$last + 0.8}]
 
 # Row A: tail, reference and bias NMOS, all L 2 um and 10 um fingers except the start-up devices.
@@ -230,10 +230,10 @@ row nfet_01v8_lvt $y_a 0 1 [list \
     xst_sense 5   1   1  -36.255 {st vssa} vbn \
     xst_kick  1   1   1  -38.235 {vbp vbn} st \
     xcb_n2    1   2.5 1  -41.715 {vbnc vssa} vbnc \
-    xok_n     10  2   4   18.865 [alternate 4 nd det] vbn \
-    xrep_tail 10  2   1   28.715 {vssa rtail} vbn \
-    xrep_in   7.5 0.5 1   31.695 {rtail rfold} vcm \
-    xok_clr   1   0.5 1   33.175 {det vssa} st \
+    xrep_tail 10  2   4   18.865 [alternate 4 vssa rtail] vbn \
+    xrep_in   7.5 0.5 4   28.715 [alternate 4 rtail rfold] vcm \
+    xok_n     10  2   4   32.565 [alternate 4 nd det] vbn \
+    xok_clr   1   0.5 1   42.415 {det vssa} st \
 ]
 
 # Row B: the input pair, 8 + 8 fingers A B B A A B B A | B A A B B A A B (A = inp, drain foldp;
@@ -304,8 +304,9 @@ foreach side {-1 1} {
     drop $x [expr {$y_b + 7.6}] 2 vdda
 }
 
-# Row C: cascodes and sinks mirrored about the centre, the CMFB and replica devices, the output
-# switches, the detector's inverters, and the two sense capacitors at the ends
+# Row C: cascodes and sinks mirrored about the centre, the output switches, the CMFB preset switch,
+# the replica's sink and cascode left of xsinkn, the detector's inverters, and the two sense
+# capacitors at the ends
 row nfet_01v8_lvt $y_c 2 3 [list \
     xncasn    5 1    8 -11.01 [alternate 8 sinkn outn] vbnc \
     xsinkn    5 1    8 -22.02 [alternate 8 vssa sinkn] cmc \
@@ -313,8 +314,8 @@ row nfet_01v8_lvt $y_c 2 3 [list \
     xsinkp    5 1    8  11.41 [alternate 8 vssa sinkp] cmc \
     xswron_n  2 0.35 1 -23.35 {vcm outn} rst \
     xswcm_n   1 0.35 1 -24.68 {cmref cmc} rst \
-    xrep_ncas 5 1    1 -26.66 {rsink cmref} vbnc \
-    xrep_sink 5 1    1 -28.64 {vssa rsink} cmref \
+    xrep_sink 5 1    4 -30.53 [alternate 4 vssa rsink] cmref \
+    xrep_ncas 5 1    4 -36.38 [alternate 4 rsink cmref] vbnc \
     xswrop_n  2 0.35 1  22.42 {outp vcm} rst \
 ]
 row nfet_01v8 $y_c 2 3 {
@@ -322,17 +323,19 @@ row nfet_01v8 $y_c 2 3 {
     xok_i2n 1 0.15 1 25.08 {vssa bias_ok} okb
 }
 
-foreach {name x out plate_x} {xcsn -41.9 outn -36.775 xcsp 30.19 outp 35.315} {
+foreach {name x out} {xcsn -49.28 outn xcsp 35.32 outp} {
     box [um $x] [um $y_mim] [um $x] [um $y_mim]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 9.85 l 9.85
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 12.1 l 12.1
 
-    # top plate up on m4 to the output track, bottom plate down on m3 to the sink gates' track
+    # top plate up on m4 to the output track, bottom plate down on m3 to the sink gates' track.
+    # The generator puts the capacitor's centre 6.98 um right of the box corner.
     set y_out [ty 3 $out]
-    rect m4 [expr {$plate_x - 0.3}] [expr {$y_mim + 9.5}] [expr {$plate_x + 0.3}] $y_out
+    set plate_x [expr {$x + 6.25}]
+    rect m4 [expr {$plate_x - 0.3}] [expr {$y_mim + 11.75}] [expr {$plate_x + 0.3}] $y_out
     via3 $plate_x $y_out
     via2 $plate_x $y_out
     reach 3 $out $plate_x
-    set x_cmc [expr {$x + 5.855}]
+    set x_cmc [expr {$x + 6.98}]
     via2 $x_cmc [ty 2 cmc]
     reach 2 cmc $x_cmc
     riser cmc $x_cmc [expr {[ty 2 cmc] - 0.17}] [expr {$y_mim + 0.3}]
@@ -347,17 +350,16 @@ row pfet_01v8_lvt $y_p2 3 4 [list \
     xswron_p  4    0.35 1 -16.41 {vcm outn} rst_b \
     xswcm_p   2    0.35 1 -17.70 {cmref cmc} rst_b \
     xswrop_p  4    0.35 1  15.12 {outp vcm} rst_b \
-    xrep_pcas 20   1.5  1  16.41 {rfold cmref} vbpc \
-    xrep_src  8    2    2  18.85 {vdda rfold vdda} vbp \
-    xref_p1   8    2    1  24.08 {vdda vbp} vbp \
-    xref_p2   8    2    1  27.02 {vbn vdda} vbp \
-    xok_p     8    2    1  29.96 {vdda det} vbp \
-    xcb_p2    8    2    1  32.90 {vbnc vdda} vbp \
-    xcb_p1    1.3  2    1  35.84 {vdda vbpc} vbpc \
+    xrep_pcas 20   1.5  4  16.41 [alternate 4 rfold cmref] vbpc \
+    xref_p1   8    2    1  24.22 {vdda vbp} vbp \
+    xref_p2   8    2    1  27.16 {vbn vdda} vbp \
+    xok_p     8    2    1  30.10 {vdda det} vbp \
+    xcb_p2    8    2    1  33.04 {vbnc vdda} vbp \
+    xcb_p1    1.3  2    1  35.98 {vdda vbpc} vbpc \
 ]
 row pfet_01v8 $y_p2 3 4 {
-    xok_i1p 2 0.15 1 39.28 {okb vdda} det
-    xok_i2p 2 0.15 1 40.37 {vdda bias_ok} okb#g
+    xok_i1p 2 0.15 1 39.42 {okb vdda} det
+    xok_i2p 2 0.15 1 40.51 {vdda bias_ok} okb#g
 }
 
 # the start-up pull-up's gate goes to the vssa track of channel 3, clear of row C's stubs
@@ -365,12 +367,15 @@ lassign [device xst_pull pfet_01v8_lvt 0.42 20 1 -38.64 $y_p2] columns fingers p
 foreach column $columns net {vdda st} {
     drop $column [expr {$y_p2 + 0.22}] 4 $net
 }
-drop -31.0 $pad_high 3 vssa
+drop -37.2 $pad_high 3 vssa
 
-# Row P1: the current sources
+# Row P1: the current sources, with the replica's source as two halves of four fingers at the ends
+# so that its centroid stays on the centre line. LVS merges the halves.
 row pfet_01v8_lvt $y_p1 4 5 [list \
     xsrcp 8 2 16 -37.39 [alternate 16 vdda foldp] vbp \
     xsrcn 8 2 16   0.10 [alternate 16 vdda foldn] vbp \
+    xrep_src1 8 2 4 -47.40 [alternate 4 vdda rfold] vbp \
+    xrep_src2 8 2 4  37.59 [alternate 4 vdda rfold] vbp \
 ]
 
 # Poly resistors along the bottom, laid on their side. The reference resistor's nr end and the
@@ -418,21 +423,21 @@ trunk vcm 32.235 {0:vcm 2:vcm}
 trunk vdda -19.55 {2:vdda 4:vdda}
 trunk vdda 19.55 {2:vdda 4:vdda}
 trunk vbn -31.15 {0:vbn 1:vbn}
-trunk vbn 27.345 {0:vbn 4:vbn}
+trunk vbn 27.485 {0:vbn 4:vbn}
 trunk vbp -29.5 {1:vbp 4:vbp}
 trunk vbp 26.0 {3:vbp 4:vbp}
 trunk vbpc -28.6 {1:vbpc 3:vbpc}
-trunk vbpc 38.455 {3:vbpc 4:vbpc}
+trunk vbpc 38.595 {3:vbpc 4:vbpc}
 trunk vbnc -41.57 {0:vbnc 1:vbnc 2:vbnc}
 trunk vbnc 28.3 {2:vbnc 4:vbnc}
 trunk det 24.115 {1:det 2:det 3:det}
-trunk det 32.575 {3:det 4:det}
+trunk det 32.715 {3:det 4:det}
 trunk okb 25.245 {2:okb 3:okb}
-trunk okb 39.605 {3:okb 3:okb#g 4:okb}
-trunk bias_ok 41.135 {3:bias_ok 4:bias_ok}
+trunk okb 39.745 {3:okb 3:okb#g 4:okb}
+trunk bias_ok 41.275 {3:bias_ok 4:bias_ok}
 trunk st -36.11 {0:st 1:st}
 trunk st -27.6 {1:st 4:st}
-trunk rfold 21.465 {1:rfold 4:rfold}
+trunk rfold 21.465 {1:rfold 4:rfold 5:rfold}
 
 # supply tracks and shields run out to the tap strips at both edges
 foreach key {{1 vssa} {1 vssa#s} {1 vssa#t} {2 vssa} {3 vssa} {4 vdda} {5 vdda}} {

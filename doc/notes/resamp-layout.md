@@ -6,29 +6,44 @@ resamp is drawn by `layout/resamp.tcl`, which places the kit's Magic device gene
 
 ## Floorplan
 
-The block is 86.2 um wide and 96.7 um tall (8336 um²). From the bottom up:
+The block is 99.0 um wide and 99.5 um tall (9847 um²). From the bottom up:
 
 | Row or channel | Contents |
 |---|---|
 | resistors | `xrref` and `xrok`, laid on their side |
 | substrate rail | p-tap strip, vssa |
 | channel 0 | gate tracks of row A (`vbn`, `st`, `vbnc`, `vcm`) |
-| row A | tail (16 fingers, centre), reference NMOS, start-up, cascode-bias NMOS, detector NMOS, replica tail and input |
+| row A | tail (16 fingers, centre), replica tail and input (4 fingers each) right of the tail, reference NMOS, start-up, cascode-bias NMOS, detector NMOS |
 | channel 1 | row A's drains and sources, then the switch gates, a vssa shield, `inp`, `inn` and a second shield |
 | row B | input pair with a dummy at each end, input switches at both ends, their PMOS halves in two small n-wells |
 | channel 2 | `foldp`, `foldn`, `tail`, then the switch nets, a p-tap line, then the gate tracks of row C |
-| row C | NMOS cascodes and sinks mirrored about the centre, replica and CMFB devices, output switches, detector inverters, and the two sense capacitors at the ends |
+| row C | NMOS cascodes and sinks mirrored about the centre, output switches, the CMFB preset switch, replica sink and cascode (4 fingers each), detector inverters, and the two sense capacitors at the ends |
 | channel 3 | row C's drains and sources (`sinkn`/`sinkp`, `outn`/`outp` first), an n-tap line, then the gate tracks of row P2 |
-| row P2 | PMOS cascodes mirrored about the centre, start-up pull-up, CMFB and output switch PMOS, replica, reference mirror, cascode bias, detector PMOS |
+| row P2 | PMOS cascodes mirrored about the centre, start-up pull-up, CMFB and output switch PMOS, replica cascode (4 fingers), reference mirror, cascode bias, detector PMOS |
 | channel 4 | row P2's drains and sources, an n-tap line, `vbp` |
-| row P1 | current sources `xsrcp` and `xsrcn` (16 fingers each) |
-| channel 5 | `foldp`/`foldn`, vdda, and the n-tap rail |
+| row P1 | current sources `xsrcp` and `xsrcn` (16 fingers each), with four replica source fingers at each end |
+| channel 5 | `foldp`/`foldn`, vdda, `rfold`, and the n-tap rail |
 
 Every device terminal leaves its row on a vertical metal1 stub. Drains and sources go up to metal2 tracks in the channel above and gates go down to the channel below, so the stubs of the two rows that share a channel never meet. Vertical metal3 trunks join a net's tracks across channels. A track written `outn`/`outp` carries `outn` on the left half and `outp` on the right. The script stops the build if two trunks of different nets would come closer than metal3 spacing.
 
-The P path (`inp`, `foldp`, `outn`, `sinkn`) is on the left and the N path on the right. The OTA devices, the input and output switches and the trunks of the two paths are mirror images about the vertical centre line, and the sense capacitors sit at mirrored places in one orientation. The bias, start-up, replica, detector and CMFB switch devices fill the ends of the rows without symmetry.
+The P path (`inp`, `foldp`, `outn`, `sinkn`) is on the left and the N path on the right. The OTA devices, the input and output switches and the trunks of the two paths are mirror images about the vertical centre line, and the sense capacitors sit at mirrored places in one orientation. The bias, start-up, detector and CMFB switch devices fill the ends of the rows without symmetry.
 
 Substrate and wells are tied inside the block by the rail and edge strips and by diffusion and li lines across channels 2, 3 and 4. The lines carry no metal1, so the stubs cross them. Without them Magic's latch-up rules (every diffusion within 15 um of a tap of the other type) failed in the middle of rows C and P2.
+
+## CMFB replica
+
+The replica branch sets `cmref`, the level to which the sense node `cmc` is preset in every reset, so its mismatch against the OTA shows up directly as output common-mode error in amplify. It is half of a half circuit, and every replica device is built from fingers of the same width and length as the OTA device it copies. We place each one beside its original so that gradients shift both alike:
+
+| Replica device | Fingers | Placed |
+|---|---|---|
+| `xrep_src` | 8 of 8/2 um | row P1, four at each end of the `xsrcp`/`xsrcn` row, so its centroid is on the centre line like that of the sources |
+| `xrep_pcas` | 4 of 20/1.5 um | row P2, right of `xpcasp` behind the output switch |
+| `xrep_sink` | 4 of 5/1 um | row C, left of `xsinkn` behind the output and preset switches |
+| `xrep_ncas` | 4 of 5/1 um | row C, next to `xrep_sink` |
+| `xrep_tail` | 4 of 10/2 um | row A, directly right of `xtail` |
+| `xrep_in` | 4 of 7.5/0.5 um | row A, next to `xrep_tail` |
+
+The source fingers are drawn as two devices of four fingers (`xrep_src1`, `xrep_src2`), which LVS merges into the schematic's single `xrep_src`. Their `rfold` drains go up to a track of their own at the top of channel 5, which a trunk joins to the rest of `rfold`. The sink and cascode both sit on the left, behind the output and preset switches, so `rsink` and `cmref` stay short and in the left half of channels 2 and 3, clear of `rst`. The sense capacitors `xcsp` and `xcsn` are 12.1 um squares (0.3 pF each) at the two ends of row C, and their centres stay mirrored about the centre line. The extraction puts 0.09 fF between `cmref` and `rst` and 0.33 fF between `cmc` and `rst`.
 
 ## Input pair
 
@@ -38,7 +53,7 @@ The outputs never enter channels 1 and 2, and the input nets never reach channel
 
 ## Schematic changes
 
-The kit draws `res_high_po` only in fixed widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), and Magic extracts each as its own device. `xrref` and `xrok` were 1 um wide, so both became `sky130_fd_pr__res_high_po_1p41`, at lengths of 29.5 um and 35.6 um. These give the former values within 0.4% at tt, ss_cold and ff_hot (7.04 k and 8.45 k at tt, scratch operating points of the two models), which keeps the ratio of 1.2 for the detector. The 1.41 um bodies also match better than the 1 um ones. The estimated wire loads are gone. Every other device keeps its size, and multi-finger devices are drawn with the schematic's finger count, which LVS merges into the schematic's single device.
+The kit draws `res_high_po` only in fixed widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), and Magic extracts each as its own device. `xrref` and `xrok` were 1 um wide, so both became `sky130_fd_pr__res_high_po_1p41`, at lengths of 29.5 um and 35.6 um. These give the former values within 0.4% at tt, ss_cold and ff_hot (7.04 k and 8.45 k at tt, scratch operating points of the two models), which keeps the ratio of 1.2 for the detector. The 1.41 um bodies also match better than the 1 um ones. The estimated wire loads are gone. Every other device keeps the schematic's size, and multi-finger devices are drawn with the schematic's finger count (`xrep_src` in two halves), which LVS merges into the schematic's single device.
 
 ## Labels
 
@@ -50,20 +65,34 @@ Every port is labelled on a metal2 track in the top cell. The inner nets `cmc`, 
 |---|---|---|---|---|
 | Magic full DRC and KLayout DRC | clean | | | `signoff run signoff/resamp.toml` |
 | LVS | match, 67 devices, 14 ports | | | same run |
-| Area | 8336 um² | | | same run |
-| DC gain, smaller half of +-0.2 V (row `dc_gain`, at least 66 dB) | 67.50 dB | 66.25 dB | 67.01 dB | `gain`, extracted, no mismatch |
-| DC gain, whole +-0.2 V swing | 67.50 dB | 66.26 dB | 67.01 dB | same runs |
-| Output common mode after 1 us of amplify | +3.1 mV | +1.6 mV | +3.6 mV | same runs |
-| Phase margin, differential (`pm_deg`) | 85.2° | 90.8° | 81.8° | `loop` of the converter's configuration |
-| Phase margin, common mode (`cm_pm_deg`) | 85.8° | 92.0° | 84.3° | same runs |
-| Gain-bandwidth (`gbw_mhz`) | 97.2 MHz | 75.2 MHz | 132.0 MHz | same runs |
-| Settling error at the end of amplify (`error_fs2`) | 1.8e-6 FS2 | 5.2e-4 FS2 | 1.0e-6 FS2 | `settle` of the converter's configuration |
-| Output common mode at the end of amplify (`cm_error_mv`) | 3.2 mV | 1.6 mV | 3.7 mV | same runs |
-| Bias start-up, 90% of the design current (`time_us`) | 1.08 us | 1.20 us | 1.04 us | `startup` of the converter's configuration |
+| Area | 9847 um² | | | same run |
+| DC gain, smaller half of +-0.2 V (row `dc_gain`, at least 66 dB) | 67.53 dB | 66.27 dB | 67.04 dB | `gain`, extracted, no mismatch |
+| DC gain, whole +-0.2 V swing | 67.53 dB | 66.27 dB | 67.04 dB | same runs |
+| Output common mode after 1 us of amplify | +2.1 mV | +0.9 mV | +2.5 mV | same runs |
+| Phase margin, differential (`pm_deg`) | 85.3° | 90.5° | 82.0° | `loop` of the converter's configuration |
+| Phase margin, common mode (`cm_pm_deg`) | 83.8° | 89.8° | 82.4° | same runs |
+| Gain-bandwidth (`gbw_mhz`) | 93.3 MHz | 71.7 MHz | 126.4 MHz | same runs |
+| Settling error at the end of amplify (`error_fs2`) | 2.0e-6 FS2 | 3.3e-4 FS2 | 5.0e-7 FS2 | `settle` of the converter's configuration |
+| Output common mode at the end of amplify (`cm_error_mv`) | 2.1 mV | 0.9 mV | 2.5 mV | same runs |
+| Bias start-up, 90% of the design current (`time_us`) | 1.11 us | 1.26 us | 1.07 us | `startup` of the converter's configuration |
+| Supply current after start-up (`current_ua`) | 461 uA | 309 uA | 664 uA | same runs |
 
-The `gain` bench (`benches/resamp_gain.sp`) runs the amplify phase with resamp, the stage-1 array (Cf in feedback, groups at mid) and cdac2's bottom plates on the outputs, all driven through the converter's switch drivers. Group 4 of stage 1 leaves a residue of +51 mV, 0 or -51 mV, which the loop amplifies to +0.2 V, 0 or -0.2 V. The gain is the change of the output over the change of the OTA's own input (`inp` - `inn` behind the amplify switches) between the middle run and each end, taken 1 us into amplify. The row takes the smaller of the two halves, because that is the gain error at the end of the swing. On the schematic the same bench gives 67.52 dB at tt.
+The `gain` bench (`benches/resamp_gain.sp`) runs the amplify phase with resamp, the stage-1 array (Cf in feedback, groups at mid) and cdac2's bottom plates on the outputs, all driven through the converter's switch drivers. Group 4 of stage 1 leaves a residue of +51 mV, 0 or -51 mV, which the loop amplifies to +0.2 V, 0 or -0.2 V. The gain is the change of the output over the change of the OTA's own input (`inp` - `inn` behind the amplify switches) between the middle run and each end, taken 1 us into amplify. The row takes the smaller of the two halves, because that is the gain error at the end of the swing. On the schematic with the eighth-size replica the same bench gave 67.52 dB at tt. It was not rerun on the present schematic.
 
-The `loop`, `settle` and `startup` runs simulate the extracted resamp (and in the first two the extracted comp2) with the other blocks as schematics, with no mismatch. The settling limit is FS2/256 (3.9e-3 FS2), and the design target of FS2/1024 is met at ss_cold too. Not run yet on the extracted block: the whole-converter benches and any run with mismatch.
+The `loop`, `settle` and `startup` runs simulate the extracted resamp (and in the first two the extracted comp2) with the other blocks as schematics, with no mismatch. The settling limit is FS2/256 (3.9e-3 FS2), and the design target of FS2/1024 is met at ss_cold too. Against the drawing with the eighth-size replica and 0.2 pF sense capacitors, the larger capacitors load the outputs a little more, so the gain-bandwidth fell by about 4% (97.2 to 93.3 MHz at tt). The settling error at ss_cold is still lower than before (3.3e-4 against 5.2e-4 FS2). The common-mode loop is faster (31 against 26 MHz of unity-gain frequency at tt) and keeps more than 80° of phase margin. The replica adds about 60 uA to the supply current.
+
+## Output common mode with mismatch
+
+The output common mode at the end of amplify follows the mismatch between the replica and the OTA, so it was checked with mismatch on the extracted block. A scratch configuration that includes the converter's and adds a row on `settle.cm_error_mv` with three samples at ss_cold ran the `settle` bench with the extracted resamp and comp2:
+
+| Run (settle, ss_cold, extracted resamp) | `cm_error_mv` | `error_fs2` |
+|---|---|---|
+| no mismatch | 0.88 mV | 3.3e-4 FS2 |
+| sample 1 | 4.81 mV | 3.2e-4 FS2 |
+| sample 2 | 12.93 mV | 4.4e-4 FS2 |
+| sample 3 | 4.89 mV | 3.1e-4 FS2 |
+
+All three stay inside the 20 mV budget of the row `amp_output_cm`, where the eighth-size replica had read 11.6, 21.9 and 24.3 mV. Note that the extracted netlist has one mismatch draw per finger while the schematic has one per device, so the samples are not the same draws as those of the schematic runs. Three samples show the spread only roughly. Not run yet on the extracted block: the whole-converter benches, and mismatch at tt and ff_hot.
 
 ## Failures met while drawing
 
