@@ -39,7 +39,7 @@ signoff: build
 
 # outside CI: one bench at the crossed corners, and the power-up run
 CROSSED_CORNERS := ss_hot_low,ss_cold_high,ff_hot_low,ss_cold_rclow,ff_hot_rchigh,sf,fs
-CROSSING_BENCHES := startup loop settle stress decision
+CROSSING_BENCHES := startup loop settle stress decision trim
 
 crossings: build
 	signoff sim runs/extra.toml $(CROSSING_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossings

@@ -1,12 +1,7 @@
 Motnull stage-1 top-plate parasitic Cp1, hold state, typical
 * Cp1 is everything on a top plate besides the 128 units: wire, bootstrapped and calibration
 * switches, comp1's input, and the amplify switch of resamp. REF1 = 1.0667 V (Ctot1 + Cp1)/Ctot1.
-.param vcm = 0.9
-vdda vdda 0 {vdd}
-vssa vssa 0 0
-vcm vcm 0 {vcm}
-vrp vrefp 0 {vcm + 0.545}
-vrn vrefn 0 {vcm - 0.545}
+.include $ROOT/benches/levels.inc
 von on 0 {vdd}
 voff off 0 0
 
@@ -19,7 +14,7 @@ vin in 0 {vcm}
 xbsp in topp off on vdda vssa bootsw
 xbsn in topn off on vdda vssa bootsw
 xcal topp topn vcm off on vdda vssa calsw
-xdac1 topp topn outp outn vrefp vrefn vcm
+xdac1 topp topn outp outn vrefp1 vrefn1 vcm
 + off on off on off on off on off on off on off on off on off on off on
 + on off on off on off on off on off off on on off vdda vssa cdac1
 xcmp1 topp topn vcm vcm off c1 c1b vdda vssa comp1

@@ -1,6 +1,6 @@
 * Supplies, references and VCM shared by every bench
-* REF1 = 1.0667 V (Ctot1 + Cp1)/Ctot1, with Cp1 = 84 fF from benches/cp1.sp at tt; REF2 = REF1/4
-.param ref1 = 1.0870
+* REF1 = 1.0667 V (Ctot1 + Cp1)/Ctot1, with Cp1 = 87 fF from benches/cp1.sp at tt; REF2 = REF1/4
+.param ref1 = 1.0878
 .param ref2 = {ref1/4}
 .param vcm = 0.9
 .param lsb = {1.6/1024}

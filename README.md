@@ -56,7 +56,7 @@ The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, GNU make
 
 ## Reference levels
 
-REF1 is set from the stage-1 top-plate parasitic, because the parasitic scales every stage-1 DAC step by Ctot1/(Ctot1 + Cp1). `benches/cp1.sp` drives one top plate at 1 MHz in the hold state, with the bootstrapped switch, calibration switch, comp1 and the amplify switch attached, and subtracts the 128 unit capacitors. At tt it gives Cp1 = 84 fF, so REF1 = 1.0667 V × (4.409 pF + 0.084 pF)/4.409 pF = 1.087 V, and REF2 = REF1/4 = 0.272 V. The whole-converter decks set VREFP1/VREFN1 = 0.9 V ± REF1/2 and VREFP2/VREFN2 = 0.9 V ± REF2/2 from these values.
+REF1 is set from the stage-1 top-plate parasitic, because the parasitic scales every stage-1 DAC step by Ctot1/(Ctot1 + Cp1). `benches/cp1.sp` drives one top plate at 1 MHz in the hold state, with the bootstrapped switch, calibration switch, comp1 and the amplify switch attached, and subtracts the 128 unit capacitors. At tt it gives Cp1 = 87 fF, so REF1 = 1.0667 V × (4.409 pF + 0.087 pF)/4.409 pF = 1.088 V, and REF2 = REF1/4 = 0.272 V. Every deck takes VREFP1/VREFN1 = 0.9 V ± REF1/2 and VREFP2/VREFN2 = 0.9 V ± REF2/2 from `benches/levels.inc`.
 
 ## Layout of the repository
 

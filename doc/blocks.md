@@ -21,7 +21,7 @@ A switch whose terminals sit between 0.7 V and 1.1 V is a transmission gate of `
 | calsw | `topp topn vcm on on_b vdda vssa` |
 | cdac1 | `topp topn outp outn vrefp vrefn vcm up1 up1_b .. up5 up5_b dn1 dn1_b .. dn5 dn5_b mid1 mid1_b .. mid5 mid5_b cfa cfa_b cfv cfv_b vdda vssa` |
 | comp1 | `inp inn trimp trimn clk out out_b vdda vssa` |
-| trimdac | `b5 b5_b b4 b4_b b3 b3_b b2 b2_b b1 b1_b b0 b0_b trimp trimn vdda vssa` |
+| trimdac | `b5 b5_b b4 b4_b b3 b3_b b2 b2_b b1 b1_b b0 b0_b trimp trimn vref vssa`, `vref` is VREFP1 |
 | resamp | `topp topn outp outn vcm amp amp_b rstin rstin_b rst rst_b bias_ok vdda vssa` |
 | cdac2 | `topp topn inp inn vrefp vrefn vcm top top_b trk trk_b up1 up1_b .. up5 up5_b dn1 dn1_b .. dn5 dn5_b mid1 mid1_b .. mid5 mid5_b rest rest_b cal cal_b calmid calmid_b vdda vssa` |
 | comp2 | `inp inn clk out out_b vdda vssa` |
@@ -35,7 +35,7 @@ Sign conventions that the top level relies on:
 - The OTA in resamp has `outp - outn = +A (topp - topn)`. The P-side Cf of cdac1 therefore connects to `outn`, which makes the loop negative, and `outp - outn = +4 (Vin - Vdac)` at the end of amplify.
 - cdac2 samples on its bottom plates and inverts, so its `inp` (P-side bottoms) is wired to the OTA's `outn`. The P top plate of cdac2 then rises with a positive residue, and `cal` (three P-side units to `vrefp`) raises the stage-2 code by half an LSB2.
 - comp1 `out` is high when `inp + (trimp - trimn)/4 > inn`, roughly, so a higher trim code pushes its output towards 1.
-- The trim DAC gives `trimp - trimn = (code - 31.5) x step`, step about 5.2 mV, code = {b5..b0}.
+- The trim DAC gives `trimp - trimn = (code - 31.5) x step`, step about 8.4 mV, code = {b5..b0}, centred on VCM at every code.
 - `clk` of a comparator high means evaluate, low means reset. The SR latch holds the decision while the comparator resets.
 - `bias_ok` is a VDDA-level logic output, high once the bias current passes 80% of its design value.
 

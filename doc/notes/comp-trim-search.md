@@ -2,61 +2,65 @@
 
 ## Trim DAC
 
-Each trim output is a divider from VREFP1 to VSSA: a 64.7 k upper arm, the output node, a 59.8 k lower arm and a 6-bit binary rheostat of 1.45 k steps down to VSSA. An LVT NMOS shorts each rheostat segment, with its width inversely proportional to the segment, so that its on-resistance shows up as a gain error rather than as DNL. A dummy of the same size on the complementary bit takes back its channel charge (see "Trim DAC settling glitch from switch gate charge"). In the trimp string a bit at 0 shorts its segment, and in the trimn string a bit at 1 does, so trimp rises and trimn falls with the code.
+Each trim output sits in a string from VREFP1 to VSSA: an upper rheostat, a 48.3 k upper arm, the output node, a 91.6 k lower arm and a lower rheostat. Both rheostats are 6-bit binary chains of 553 ohm steps, and each segment is shorted by a switch whose width is inversely proportional to the segment, so that the on-resistance shows up as a gain error rather than as DNL. The two rheostats of a string take complementary codes, so the string holds the same total at every code. In the trimp string a bit at 0 shorts its lower segment and a bit at 1 its upper one, and the trimn string is the mirror image, so trimp rises and trimn falls with the code. At mid code the lower part of each string is 0.6235 of the whole, which puts both outputs on VCM = 0.6235 VREFP1 at every corner. The two strings draw 16.3 uA from VREFP1 at tt, and the current does not depend on the code.
 
-At mid code the lower part of each string is 107.1 k of 171.8 k, which puts both outputs at 0.6235 VREFP1 = VCM. That is a ratio of one poly type, so the common mode stays on VCM at every corner, where the first version sat at 0.556 VDDA (0.905 V at ss_cold, 1.107 V at ff_hot) and doubled the calibration pair's gain at ff_hot. With one rheostat per side the string's total changes with the code, so the common mode drops at both ends of the range by the amount `cm_spread_mv` below. The two strings draw their current from VREFP1.
+The lower rheostats switch with LVT NMOS devices whose sources sit within 0.3 V of VSSA. The upper rheostats sit between about 1.16 V and VREFP1, where an NMOS has no gate drive, so they switch with PMOS devices in a well tied to VREFP1. Their gates share the bit lines of the NMOS switches of the same string, with opposite effect. The widest PMOS (bit 0, 80 um) sits at VREFP1, where its gate drive is highest. The bit 3 to 5 switches sit about 0.3 V lower and are made 1.5, 2 and 2.6 times wider than the width ratio, which keeps their share of on-resistance close to that of bits 0 to 2. With the ratio alone, the step from code 31 to 32 came out 1.1 steps short at tt and 2 steps short at ss_cold (scratch runs of `blk_trimdac`). A dummy of the same size on the opposite bit beside each switch takes back its channel charge (see "Trim DAC settling glitch from switch gate charge").
 
-We first returned the strings to VREFN1, so that they would sit between two references centred on VCM. The rheostat then sat 0.36 to 0.58 V above ground, and at ss_cold the LVT switches of the low-order bits lost enough gate drive that the step from code 31 to 32 came out 11.4 mV against an average of 6.2 mV, 1.8 steps (a scratch run of the settling testbench). With the rheostat on VSSA the switches have their full gate drive.
+The previous DAC had one rheostat a side. Its strings then changed their total with the code, the common mode dropped by 40 mV at both ends of the range, and the calibration pair's gain fell with it, so the trim step near codes 0 and 63 was about a quarter smaller than at mid code. With the complementary rheostats the common mode stays within 1 mV over all codes (`cm_spread_mv`).
 
-The first DAC also had a 50 fF filter capacitor on each output behind 64 k arms. Together with the arms' own capacitance that gave a time constant of about 9 ns, and a 48 to 16 step was still 2.6 mV (0.47 step) short at the first vote at tt (a scratch run with comp1 as the load). The filter is gone, and the outputs now see about 40 k.
+We also tried a higher string resistance, which lowers the current and the on-resistance share. With 1.1 k steps and the upper rheostat in the other order (bit 5 at VREFP1) the PMOS junctions slowed the outputs so much that a 48 to 16 step was still 3 steps short at the first vote (scratch run of `blk_trimdac`, tt). The order and the resistance above settle to a few thousandths of a step.
 
-| Figure (`blk_trimdac`, schematic) | tt | ss_cold | ff_hot |
+| Figure (`blk_trimdac`, schematic, no mismatch) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Differential step (mV) | 9.51 | 9.55 | 9.47 |
-| DNL, worst (steps) | +0.13 | +0.24 | +0.13 |
-| INL (steps) | 0.80 | 0.80 | 0.79 |
-| Common mode at mid code (V) | 0.900 | 0.901 | 0.900 |
-| Common-mode spread over all codes (mV) | 39 | 40 | 39 |
-| Current from VREFP1, worst code (uA) | 18.0 | 16.5 | 20.2 |
-| Settling at the first vote, steps of up to 32 codes (steps) | 0.10 | 0.23 | 0.03 |
-| Settling at the first vote, 47 to 0, 0 to 63 and 63 to 0 (steps) | 0.32 | 0.68 | 0.10 |
+| Differential step (mV) | 8.45 | 8.46 | 8.43 |
+| DNL, worst (steps) | +0.24 | +0.20 | +0.35 |
+| INL (steps) | 0.18 | 0.12 | 0.21 |
+| Common mode at mid code (V) | 0.901 | 0.900 | 0.901 |
+| Common-mode spread over all codes (mV) | 0.76 | 0.96 | 0.73 |
+| Current from VREFP1, worst code (uA) | 16.3 | 14.9 | 18.3 |
+| Settling at the first vote, steps of up to 32 codes (steps) | 0.0013 | 0.0026 | 0.0003 |
+| Settling at the first vote, 47 to 0, 0 to 63 and 63 to 0 (steps) | 0.0019 | 0.0079 | 0.0002 |
 
-The search and the start of a calibration never move the code by more than 32, and every such step in the testbench (32 to 48, 32 to 16, 48 to 16, 16 to 48, the MSB transitions 31 to 32, 15 to 16, 47 to 48 and back, and 0 or 63 to 32) settles to less than a quarter step in the 40 ns before the first vote. The larger steps 47 to 0 and 0 to 63 do not at tt and ss_cold. Only TRIM_LOAD makes them, and comp1 is not trimmed after it.
-
-Two figures miss what we aimed for. The INL of 0.8 step and the 40 mV common-mode drop at both ends come from the single rheostat a side, and they cost about a quarter of the step near codes 0 and 63, where the calibration pair's gain falls with its common mode. The current reaches 20.2 uA at ff_hot (low resistors), 1% over the 20 uA we allow the trim DAC. Lengthening every string resistor by 3% would fix the current without moving any ratio, but the runs below were made on the netlist as it is.
+Every step of the search and of the start of a calibration (32 to 48, 32 to 16, 48 to 16, 16 to 48, the MSB transitions 31 to 32, 15 to 16, 47 to 48 and back, and 0 or 63 to 32) settles to far less than a quarter step in the 38.5 ns before the first vote, and so do the full-scale steps that only TRIM_LOAD makes.
 
 ## Search testbench
 
 `benches/trim.sp` runs the search as the sequencer does, on comp1 with its real neighbours: cdac1 with every bottom at VCM, the calibration switches closed, both bootstrapped switches open and resamp held in reset. The code lines, cal, samp and en1 come from bench sources through `drv` drivers, 1.5 ns after their clock edge, and clkbuf gates the comparator clock. Each step sets its code at R0 and fires comp1 at R4, R5 and R6, and a majority of ones clears the bit. The whole search is one transient, paused after each step's votes (ngspice `stop` and `resume`) while the control block sets the next code. We leave out the three idle cycles that the sequencer spends after the votes, because the DAC has settled from the votes by then.
 
-After the search the testbench opens cal, closes the sampling switches and ramps the differential input through them while comp1 fires once a cycle. The number of ones places the threshold to within one firing's share of the span. Two ramps run, one at the final code and one 24 codes away:
+After the search the testbench opens cal, closes the sampling switches and finds comp1's threshold by a successive approximation on the differential input: comp1 fires once a cycle, the control block moves the input 0.2 ns after reading each decision, and every decision halves the window. Three such searches run. The first, at the final code, spans ±3 mV around zero in 8 firings and places the threshold to 0.012 mV. The second runs at the neighbour code on the other side of zero, and the third 24 codes away, in 9 firings over ±16 mV (0.03 mV). Each code change gets the same 38.5 ns to the first firing as a search step.
 
 | Figure | Meaning |
 |---|---|
 | `final_code` | code left by the search |
-| `residual_steps` | threshold at the final code, in steps (row `trim_residual`, at most 1) |
-| `step_mv` | trim step referred to comp1's input, from the two thresholds |
-| `raw_offset_mv` | threshold at mid code (31.5), extrapolated from the final code with the measured step |
+| `residual_mv` | threshold at the final code |
+| `residual_steps` | `residual_mv` over the step to the neighbour code (row `trim_residual`, at most 1) |
+| `step_mv` | trim step referred to comp1's input, from the thresholds 24 codes apart |
+| `raw_offset_mv` | threshold at mid code (31.5), extrapolated from the final code with `step_mv` |
 | `offset_per_half_range` | `raw_offset_mv` over 31.5 steps (row `trim_range_sigma`, sigma at most 0.25, so the range is at least 4 sigma) |
 
-A ramp that never flips, or flips at once, sets both row figures to 99, so a search that ends out of reach fails instead of passing on a guessed step. The first ramp spans 1.5 steps either side of zero, so a search that is 1.5 steps off fails as well. With bit 3 stuck at 0 (a scratch copy of the testbench) the run printed `residual_steps = 99` and `offset_per_half_range = 99` (tt, no mismatch, final code 31 standing for 23).
+The residual is taken against the local step, because a search that decides correctly ends on one side or the other of the code where the threshold crosses zero and leaves less than that one step. Against the average step, a correct search next to a code of positive DNL read above 1 (1.06 at ss_cold sample 2 in a run with the average step, final code 38, where code 39 drew two votes of three). A search that ends a code or more away reads above 1 either way. A threshold search that answers the same way every time has its threshold outside its window, and it sets both row figures to 99, as does a step that is not positive, so a search that ends out of reach fails instead of passing on a guessed step.
+
+The threshold searches replace two ramps of 16 firings each. The ramps placed the residual only to 0.375 mV, about 0.2 step, and the far threshold to 2 mV, and with them the transient ran to 832 ns instead of 782 ns.
 
 ## Results
 
-Every figure below is from `signoff sim signoff/adc.toml trim --samples 8` at each corner, with resamp extracted and every other block schematic. The rows run 5 and 8 samples; we ran 8 for both.
+Every figure below is from `signoff sim signoff/adc.toml trim --samples 8 -j 1` at each corner, with resamp extracted and every other block schematic. The rows run 5 and 8 samples, and we ran 8 for both.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Final codes, samples 1 to 8 | 6 27 30 20 32 29 29 33 | 3 27 29 20 32 30 29 33 | 35 48 28 27 25 35 28 27 |
-| `residual_steps`, worst of 8 (row at most 1) | 0.95 | 0.95 | 1.09 (sample 8) |
-| `step_mv`, mean of 8 (range) | 1.86 (1.47 to 1.97) | 1.85 (1.30 to 2.05) | 1.93 (1.72 to 2.13) |
-| `raw_offset_mv`, sigma of 8 (extremes) | 13.7 (-37.4, +2.8) | 13.5 (-36.7, +3.2) | 14.1 (-12.7, +30.8) |
-| `offset_per_half_range`, sigma of 8 (row at most 0.25) | 0.29 | 0.32 | 0.24 |
-| CPU time for 8 samples | 9.8 min | 10.5 min | 10.1 min |
+| Final codes, samples 1 to 8 | 30 37 33 28 25 27 36 26 | 30 38 33 27 26 26 37 26 | 31 37 33 29 25 26 36 26 |
+| `residual_steps`, worst of 8 (row at most 1) | 0.92 (sample 7) | 1.10 (sample 2) | 1.12 (sample 6) |
+| `residual_mv`, worst of 8 | 1.51 | 1.89 | 2.17 |
+| `step_mv`, mean of 8 (range) | 1.81 (1.59 to 2.11) | 1.85 (1.53 to 2.38) | 1.75 (1.57 to 2.00) |
+| `raw_offset_mv`, sigma of 8 (extremes) | 8.2 (-9.9, +9.1) | 8.9 (-10.5, +11.6) | 8.0 (-10.4, +8.9) |
+| `offset_per_half_range`, sigma of 8 (row at most 0.25) | 0.149 | 0.163 | 0.150 |
+| CPU time for 8 samples | 11.7 min | 12.9 min | 12.0 min |
 
-The mean referred step moves by -0.5% (ss_cold) and +3.4% (ff_hot) from its tt value, well inside the ±25% that the step must hold, where the first DAC went from 1.31 mV to 3.16 mV. Samples with a final code far from mid range measure a smaller step, because the step over codes near 0 and 63 is smaller (see the common-mode drop above).
+`trim_range_sigma` is now met with margin at every corner. comp1's offset has a sigma of about 9 mV where it had 14 mV with half the input fingers, and the step no longer shrinks towards the ends of the code. The mean referred step moves by +2.3% (ss_cold) and -3.0% (ff_hot) from its tt value, well inside the ±25% that the step must hold. From sample to sample it spreads by about ±15%, which the previous DAC showed as well. The calibration pair's gain depends on its threshold against that of the main pair, in the same way as it depends on the trim common mode (see "Trim gain of the comp1 calibration pair").
 
-Two rows are not met yet. `trim_range_sigma` misses at tt (0.29) and ss_cold (0.32): comp1's offset has a sigma of about 14 mV over these samples, with one sample at -37 mV, and the step shrinks towards the ends of the code (1.47 mV between codes 6 and 30 in tt sample 1, against about 1.9 mV around mid code). Either a flatter DAC (a second, complementary rheostat above each output, which holds the string's total and the common mode at every code) or a smaller comp1 offset would close it. `trim_residual` misses at ff_hot sample 8 (1.09 steps). The first ramp places the threshold only to 0.375 mV, about 0.2 step, and a search that ends correctly can leave up to one full step, so this sample may be a correct search read high. A first ramp with twice the firings would settle that.
+`trim_residual` misses at ss_cold sample 2 (1.10 steps) and ff_hot sample 6 (1.12 steps), and is met at tt (0.92). In both samples the search and the threshold search disagree by a fraction of a step. At ss_cold the search ended at code 38 after code 39 drew two ones in three votes, so at code 39 comp1 sat on its threshold under the search's conditions, while the threshold search puts it at +0.15 mV there. At ff_hot code 27 drew three ones, while the threshold search puts it at +0.24 mV. Each search is then read as one code short. The cause has not been traced. Both differences have the same sign, and the conditions differ in two ways: the search fires comp1 three times after four idle cycles with the top plates on the calibration switches, while the threshold search fires it every cycle with the top plates on the bootstrapped switches and the 50 ohm source. A threshold search that samples the input and then fires comp1 with the top plates floating, as in a conversion, would show which threshold the converter sees.
+
+The testbench takes 88 s (tt) to 97 s (ss_cold) of CPU time a sample, counted from the 8-sample totals, against about 75 s for the previous round. The threshold searches shorten the transient from 832 ns to 782 ns. In direct ngspice runs of one tt sample with the new circuits, the ramps took 79 s of analysis time and a version with two threshold searches 67 s, and the third search adds back part of that. The rest of the increase comes from the larger DAC and comp1 and from a busier machine, which we did not separate.
 
 ## Verification
 
@@ -64,11 +68,11 @@ Two rows are not met yet. `trim_range_sigma` misses at tt (0.29) and ss_cold (0.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Trim range referred to the input, codes 0 and 63 (mV) | ±55.0 | ±55.1 | ±54.8 |
-| Mean trim step over all codes (mV) | 1.75 | 1.75 | 1.74 |
-| Input noise while integrating, estimate from .noise (mV rms) | 0.82 | 0.70 | 0.92 |
-| Delay for 1 mV (ns) | 0.71 | 1.29 | 0.53 |
+| Trim range referred to the input, codes 0 and 63 (mV) | ±58.0 | ±65.9 | ±56.3 |
+| Mean trim step over all codes (mV) | 1.84 | 2.09 | 1.79 |
+| Input noise while integrating, estimate from .noise (mV rms) | 0.61 | 0.51 | 0.67 |
+| Delay for 1 mV (ns) | 0.65 | 1.09 | 0.49 |
 
-The noise stays below the 1.6 mV rms that the redundancy budget allows comp1.
+Without mismatch the step moves by +13.5% (ss_cold) and -3% (ff_hot) from its tt value. The noise stays below the 1.6 mV rms that the redundancy budget allows comp1, and the delay leaves most of the 3.5 ns between the rising edge and the bridge's sampling point before the falling edge. The eight input fingers a side raise the stage-1 top-plate parasitic Cp1 from 84 fF to 87.0 fF (`benches/cp1.sp`, tt), which moves REF1 from 1.0870 V to 1.0878 V.
 
-Not run: the whole-converter offset and staircase decks with this DAC, and with a clock that has breakpoints. About 50 s of CPU time a sample makes the trim testbench the longest block bench, and 8 samples at three corners cost about 30 CPU-minutes.
+Not run: the whole-converter offset and staircase decks with this DAC and comp1, and with a clock that has breakpoints. The threshold searches have not been checked against a deliberately broken search.
