@@ -9,7 +9,7 @@ DRAWN := comp2 resamp
 layout: $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
 
 # Magic writes CELL.mag, its device cells and CELL.gds into the folder that it runs in
-$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/layout.mk
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl layout/layout.mk
 	@mkdir -p $(LAYOUT_DIR)
 	@rm -f $@
 	@cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/$*.tcl > $*.log 2>&1 \
