@@ -25,6 +25,8 @@ Most of the remaining cost comes from ngspice itself. In a deck with XSPICE devi
 | `xtrtol=2` | 8.6 min (`signoff sim`), 398 s (ngspice alone) | 64 to 960, no error | 0.7890 mW |
 | `xtrtol=7` | 4.1 min (`signoff sim`) | worst error -49 LSB | 0.7952 mW |
 
-At 7 the residue and top-plate voltages carry about 1 mV of integration error and the converter misconverts, so that setting is wrong for this circuit. At 2 the codes and power agree, but an offset run of mismatch sample 1 at tt ended its comp1 trim search five steps away from the run at 1 (both met the offset row). The decks therefore keep the tolerance that ngspice sets, and the whole-converter runs stay at about 11 to 13 CPU-minutes at tt, over the 5-minute budget. The trim search's sensitivity stands in the pending list until its cause is known.
+At 7 the residue and top-plate voltages carry about 1 mV of integration error and the converter misconverts, so that setting is wrong for this circuit. At 2 the codes and power agree, but an offset run of mismatch sample 1 at tt ended its comp1 trim search five steps away from the run at 1 (both met the offset row). The decks therefore keep the tolerance that ngspice sets.
+
+The trim bench later found the cause of that spread (doc/notes/comp-trim-repeatability.md): the tanh clock has no breakpoints, so a time step could run across comp1's 60 ps evaluation, and with trtol 2 small inputs were decided by integration error. The converter decks now drive CLK from a pulse source, whose breakpoints put time points on every evaluation, and take back the 20% that the tanh clock saved. `xtrtol=2` has not been tried again on the pulse clock: the rule for adopting it is that every code, trim code and OFFSET of all 18 offset and staircase runs stays the same, and that comparison (36 whole-converter runs) did not fit in this revision's CPU time. The decks keep trtol 1.
 
 The whole `.ci/run` on a clean clone took about 30 and 40 minutes in two runs on this 8-core machine, 27 and 36 of them in the sign-off's spec check (18 whole-converter runs side by side). On a 2-core machine the same check would take about four times as long.
