@@ -20,24 +20,31 @@ A 5-bit SAR first stage samples the input on its capacitor array and resolves fi
 
 ## Results
 
-Every figure below is from a run of the sign-off command on the schematic netlists (no block is drawn yet), with the sequencer in d_cosim.
+resamp (the residue amplifier with its bias and CMFB) and comp2 are drawn, and every bench that contains them simulates their extracted netlists; the other blocks are schematics with estimated wire loads. The sequencer runs in d_cosim. Each figure below names its run: bench, corners, mismatch samples and netlist ("extracted" means resamp and comp2 extracted, the rest schematic).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Staircase error, codes 64 to 960 | 0 LSB at every level | ±1 LSB | `staircase`, tt, schematic |
-| Staircase error at the other corners | +1 LSB (ss_cold), -1 LSB (ff_hot), worst level | ±4 LSB | `staircase`, ss_cold and ff_hot, schematic |
-| Analog supply power at 5 MS/s | 0.79 mW | ≤ 3 mW | `staircase`, tt, schematic |
-| Offset after calibration | -0.5 to +0.5 LSB | ±2 LSB | `offset`, tt, ss_cold and ff_hot, 5 mismatch samples each, schematic |
-| Offset before calibration (printed only) | -1.5 to +3.5 LSB | none | same runs |
-| Residue amplifier phase margin | 85.9 deg | ≥ 55 deg | `loop`, tt, schematic |
-| Common-mode loop phase margin | 87.7 deg | ≥ 45 deg | `loop`, tt, schematic |
-| Residue settling error | 1.5e-6 FS2 | ≤ 1/256 FS2 | `settle`, tt, schematic |
-| Bias start-up time | 1.18 us | ≤ 5 us | `startup`, tt, schematic |
+| Staircase error, codes 64 to 960 | @STAIR_TT@ | ±1 LSB | `staircase`, tt, extracted |
+| Staircase error at the other corners | @STAIR_CORNERS@ | ±4 LSB | `staircase`, ss_cold and ff_hot, extracted |
+| Analog supply power at 5 MS/s | @POWER@ | ≤ 3 mW | `staircase`, tt, extracted |
+| Offset after calibration | @OFFSET_CAL@ | ±2 LSB | `offset`, tt, ss_cold and ff_hot, 5 mismatch samples each, extracted |
+| Offset before calibration (printed only) | @OFFSET_RAW@ | none | same runs |
+| Residue amplifier phase margin | 85.3 / 90.5 / 82.0 deg | ≥ 55 deg | `loop`, tt / ss_cold / ff_hot, extracted |
+| Common-mode loop phase margin | 83.8 / 89.8 / 82.4 deg | ≥ 45 deg | `loop`, tt / ss_cold / ff_hot, extracted |
+| Residue settling error | 2.0e-6 / 3.3e-4 / 5.0e-7 FS2 | ≤ 1/256 FS2 | `settle`, tt / ss_cold / ff_hot, extracted |
+| Residue amplifier output common mode | 2.1 / 0.9 / 2.5 mV | ≤ 20 mV | `settle`, tt / ss_cold / ff_hot, extracted |
+| Bias start-up time | 1.11 / 1.26 / 1.07 us | ≤ 5 us | `startup`, tt / ss_cold / ff_hot, extracted |
+| Residue amplifier DC gain over ±0.2 V | 67.5 / 66.3 / 67.0 dB | ≥ 66 dB | `signoff/resamp.toml`, extracted resamp |
+| comp2 decision time at 0.5 mV | 0.75 / 1.22 ns / not met at ff_hot | ≤ 3 ns | `signoff/comp2.toml`, extracted comp2 |
+| Bootstrapped switch, highest voltage across two terminals | 1.832 / 1.885 / 2.004 V (not met at ff_hot) | ≤ 1.98 V | `stress`, tt / ss_cold / ff_hot, schematic |
+| Bootstrapped switch, largest junction forward bias | 0.192 / 0.180 / 0.216 V | ≤ 0.3 V | same runs |
+| comp1 residual after the trim search | @TRIM_RES@ | ≤ 1 step | `trim`, 5 mismatch samples a corner, extracted |
+| comp1 trim range in offset sigmas (sigma of offset over half range) | @TRIM_SIGMA@ | ≤ 0.25 | `trim`, 8 mismatch samples a corner, extracted |
 | Sequencer testbench failures | 0 | 0 | `make logic` |
 | Status bus and flag failures | 0 | 0 | `make logic` |
 | Unknown outputs after reset | 0 | 0 | `make reset` |
 
-The figures of the other corners and of every block are in `doc/datasheet.md`. A whole-converter run at tt takes about 11 CPU-minutes (`doc/notes/converter-cpu-time.md`).
+The figures of every block, the layouts and their areas (resamp 9846 um², comp2 388 um²) are in `doc/datasheet.md`. Crossed corners are recorded in `doc/notes/crossed-corners.md` and the power-up runs in `doc/notes/powerup-runs.md`; both are make targets outside CI (`make crossings`, `make powerup CORNER=ss_cold`). @CPU@
 
 Rows that are not met yet, and blocks, faults and checks that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -48,11 +55,11 @@ make staircase     # the main job: the whole converter at tt on the eight-level 
 make test          # installs the Python packages, builds, runs every test and the whole sign-off
 ```
 
-CI runs `bash .ci/run`, which checks that the tools are there, calls `make test` and prints the pending list.
+CI runs `bash .ci/run`, which checks that the tools are there, calls `make test` (which runs `signoff run` on every configuration in `signoff/`) and prints the pending list.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, GNU make, g++ and Python 3 with pytest and NumPy.
+The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic and netgen (the drawn blocks, through the sign-off command), KLayout, GNU make, g++ and Python 3 with pytest and NumPy, and the sky130A kit under `$PDK_ROOT`.
 
 ## Reference levels
 
@@ -64,7 +71,9 @@ REF1 is set from the stage-1 top-plate parasitic, because the parasitic scales e
 |---|---|
 | `circuits/` | one subcircuit a block; `cdac1` and `cdac2` are written by `tools/gen_cdac.py` |
 | `rtl/` | the sequencer and its d_cosim wrapper |
-| `benches/` | sign-off decks (`staircase`, `offset`, `loop`, `settle`, `startup`) and block testbenches (`blk_*`) |
-| `tests/` | unit tests, the sequencer testbench and reset test |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | block ports and timing, the design review, design notes |
+| `layout/` | Magic Tcl scripts of the drawn blocks (resamp, comp2), their make rules and the PNG renderer |
+| `benches/` | sign-off decks (`staircase`, `offset`, `loop`, `settle`, `startup`, `stress`, `trim`, `powerup`, `comp2_decision`, `resamp_gain`), the shared includes `levels.inc`, `converter.inc` and `amplify.inc`, and block testbenches (`blk_*`, `cp1`) |
+| `tests/` | unit tests, the sequencer testbench and reset test, and the planted faults (`tests/faults/`) |
+| `signoff/` | the sign-off configurations (`adc`, `comp2`, `resamp`), the locked limits and the pending list |
+| `runs/` | a configuration for runs outside CI: crossed corners and power-up |
+| `doc/` | block ports and timing, the datasheet, the design review, design notes and recorded attempts |
