@@ -24,11 +24,11 @@ resamp (the residue amplifier with its bias and CMFB) and comp2 are drawn, and e
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Staircase error, codes 64 to 960 | @STAIR_TT@ | ±1 LSB | `staircase`, tt, extracted |
-| Staircase error at the other corners | @STAIR_CORNERS@ | ±4 LSB | `staircase`, ss_cold and ff_hot, extracted |
-| Analog supply power at 5 MS/s | @POWER@ | ≤ 3 mW | `staircase`, tt, extracted |
-| Offset after calibration | @OFFSET_CAL@ | ±2 LSB | `offset`, tt, ss_cold and ff_hot, 5 mismatch samples each, extracted |
-| Offset before calibration (printed only) | @OFFSET_RAW@ | none | same runs |
+| Staircase error, codes 64 to 960 | 0 LSB at every level | ±1 LSB | `staircase`, tt, extracted |
+| Staircase error at the other corners | +1 LSB (ss_cold), -1 LSB (ff_hot), worst level | ±4 LSB | `staircase`, ss_cold and ff_hot, extracted |
+| Analog supply power at 5 MS/s | 0.905 mW | ≤ 3 mW | `staircase`, tt, extracted |
+| Offset after calibration | -0.5 to +0.5 LSB | ±2 LSB | `offset`, tt, ss_cold and ff_hot, 5 mismatch samples each, extracted |
+| Offset before calibration (printed only) | +0.5 to +3.5 LSB | none | same runs |
 | Residue amplifier phase margin | 85.3 / 90.5 / 82.0 deg | ≥ 55 deg | `loop`, tt / ss_cold / ff_hot, extracted |
 | Common-mode loop phase margin | 83.8 / 89.8 / 82.4 deg | ≥ 45 deg | `loop`, tt / ss_cold / ff_hot, extracted |
 | Residue settling error | 2.0e-6 / 3.3e-4 / 5.0e-7 FS2 | ≤ 1/256 FS2 | `settle`, tt / ss_cold / ff_hot, extracted |
@@ -38,13 +38,13 @@ resamp (the residue amplifier with its bias and CMFB) and comp2 are drawn, and e
 | comp2 decision time at 0.5 mV | 0.75 / 1.22 ns / not met at ff_hot | ≤ 3 ns | `signoff/comp2.toml`, extracted comp2 |
 | Bootstrapped switch, highest voltage across two terminals | 1.832 / 1.885 / 2.004 V (not met at ff_hot) | ≤ 1.98 V | `stress`, tt / ss_cold / ff_hot, schematic |
 | Bootstrapped switch, largest junction forward bias | 0.192 / 0.180 / 0.216 V | ≤ 0.3 V | same runs |
-| comp1 residual after the trim search | @TRIM_RES@ | ≤ 1 step | `trim`, 5 mismatch samples a corner, extracted |
-| comp1 trim range in offset sigmas (sigma of offset over half range) | @TRIM_SIGMA@ | ≤ 0.25 | `trim`, 8 mismatch samples a corner, extracted |
+| comp1 residual after the trim search | 0.74 / 1.08 (not met) / 0.69 steps | ≤ 1 step | `trim`, tt / ss_cold / ff_hot, 5 mismatch samples a corner, extracted |
+| comp1 offset sigma over half the trim range | 0.149 / 0.162 / 0.150 | ≤ 0.25 (range ≥ 4 sigma) | `trim`, tt / ss_cold / ff_hot, 8 mismatch samples a corner, extracted |
 | Sequencer testbench failures | 0 | 0 | `make logic` |
 | Status bus and flag failures | 0 | 0 | `make logic` |
 | Unknown outputs after reset | 0 | 0 | `make reset` |
 
-The figures of every block, the layouts and their areas (resamp 9846 um², comp2 388 um²) are in `doc/datasheet.md`. Crossed corners are recorded in `doc/notes/crossed-corners.md` and the power-up runs in `doc/notes/powerup-runs.md`; both are make targets outside CI (`make crossings`, `make powerup CORNER=ss_cold`). @CPU@
+The figures of every block, the layouts and their areas (resamp 9846 um², comp2 388 um²) are in `doc/datasheet.md`. Crossed corners are recorded in `doc/notes/crossed-corners.md` and the power-up runs in `doc/notes/powerup-runs.md`; both are make targets outside CI (`make crossings`, `make powerup CORNER=ss_cold`). A whole-converter run takes about 11 to 15 CPU-minutes (`doc/notes/converter-cpu-time.md`), and the converter's sign-off spec check took 49 minutes of a clean-clone CI run on 8 cores.
 
 Rows that are not met yet, and blocks, faults and checks that are not built yet, are listed in `signoff/pending`, which CI prints.
 

@@ -34,22 +34,29 @@ CAL_START acts on its rising edge, so a level held high calibrates once. If BIAS
 
 ## Performance
 
+"Extracted" means resamp and comp2 from their extracted layouts and the other blocks as schematics. Every figure below comes from the clean-clone CI run of this revision (`signoff run signoff/adc.toml`), unless its source says otherwise.
+
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| Staircase error, centres of codes 64 to 960 | tt, 1.8 V, 27 C | 0 LSB at all eight levels | ±1 LSB | schematic, `staircase` |
-| Staircase error, worst level | ss_cold / ff_hot | +1 / -1 LSB | ±4 LSB | schematic, `staircase` |
-| Analog supply power | tt, 5 MS/s, four frames of conversions | 0.79 mW | 3 mW | schematic, `staircase` |
-| Analog supply power | ss_cold / ff_hot | 0.49 / 1.23 mW | (specified at tt) | schematic, `staircase` |
-| Offset after calibration | tt, ss_cold, ff_hot, 5 mismatch samples each | -0.5 to +0.5 LSB (codes 511 and 512) | ±2 LSB | schematic, `offset` |
-| Offset before calibration | same runs | -1.5 to +3.5 LSB | printed only | schematic, `offset` |
-| Residue amplifier loop phase margin | tt / ss_cold / ff_hot | 85.9 / 91.7 / 82.5 deg | ≥ 55 deg | schematic, `loop` |
-| Common-mode loop phase margin | tt / ss_cold / ff_hot | 87.7 / 96.6 / 86.8 deg | ≥ 45 deg | schematic, `loop` |
-| Residue settling error at the end of amplify | tt / ss_cold / ff_hot | 1.5e-6 / 5.2e-4 / 1e-6 FS2 | ≤ 1/256 FS2 | schematic, `settle` |
-| Bias start-up after a 1 us supply ramp | tt / ss_cold / ff_hot | 1.18 / 1.31 / 1.00 us | ≤ 5 us | schematic, `startup` |
+| Staircase error, centres of codes 64 to 960 | tt, 1.8 V, 27 C | 0 LSB at all eight levels | ±1 LSB | extracted, `staircase` |
+| Staircase error, worst level | ss_cold / ff_hot | +1 / -1 LSB | ±4 LSB | extracted, `staircase` |
+| Analog supply power | tt, 5 MS/s, four frames of conversions | 0.905 mW | 3 mW | extracted, `staircase` |
+| Analog supply power | ss_cold / ff_hot | 0.558 / 1.423 mW | (specified at tt) | extracted, `staircase` |
+| Offset after calibration | tt, ss_cold, ff_hot, 5 mismatch samples each | -0.5 to +0.5 LSB (codes 511 and 512) | ±2 LSB | extracted, `offset` |
+| Offset before calibration | same runs | +0.5 to +3.5 LSB | printed only | extracted, `offset` |
+| Stored trim codes | same runs | 21 to 38 | 0 and 63 flag a part | extracted, `offset` |
+| Output common mode at the end of amplify, converter | same runs | 1.7 to 24.6 mV (one sample above 20 mV, at ss_cold) | 20 mV, budget | extracted, `offset` |
+| Residue amplifier loop phase margin | tt / ss_cold / ff_hot | 85.3 / 90.5 / 82.0 deg | ≥ 55 deg | extracted, `loop` |
+| Common-mode loop phase margin | tt / ss_cold / ff_hot | 83.8 / 89.8 / 82.4 deg | ≥ 45 deg | extracted, `loop` |
+| Residue settling error at the end of amplify | tt / ss_cold / ff_hot | 2.0e-6 / 3.3e-4 / 7.5e-7 FS2 | ≤ 1/256 FS2 | extracted, `settle` |
+| Output common mode at the end of amplify | tt / ss_cold / ff_hot | 2.1 / 0.9 / 2.5 mV | ≤ 20 mV | extracted, `settle` |
+| Bias start-up after a 1 us supply ramp | tt / ss_cold / ff_hot | 1.11 / 1.26 / 1.07 us | ≤ 5 us | extracted, `startup` |
+| comp1 residual after the trim search, worst of 5 samples | tt / ss_cold / ff_hot | 0.74 / 1.08 / 0.69 steps | ≤ 1 step | extracted, `trim` (ss_cold and ff_hot from `signoff sim` of the same rows) |
+| comp1 offset sigma over half the trim range, 8 samples | tt / ss_cold / ff_hot | 0.149 / 0.162 / 0.150 | ≤ 0.25 | same runs |
 | SNDR at 2.4 MHz, -1 dBFS | worst corner | not measured, the error model is not written yet | ≥ 56 dB | model |
 | DNL | every corner, mismatch | not measured, the error model is not written yet | ±0.75 LSB | model |
 
-The loop, settle and start-up figures were run by `signoff sim` at tt and by scratch copies of the same decks at ss_cold and ff_hot. At ss_cold the staircase reads one code high at the bottom and one low at the top (65, 193, ..., 831, 959), and at ff_hot the reverse, because REF1 is set from the typical Cp1 and the full scale moves with the corner.
+At ss_cold the staircase reads one code high at the bottom and one low at the top (65, 193, ..., 831, 959), and at ff_hot the reverse (63, 191, ..., 833, 961), because REF1 is set from the typical Cp1 and the full scale moves with the corner.
 
 ## Blocks
 
