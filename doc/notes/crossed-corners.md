@@ -1,6 +1,6 @@
 # Crossed corners
 
-`make crossings` runs each block's shortest bench once at seven crossings of the specification's ranges, outside CI, through `runs/extra.toml` (the converter's configuration with more corners). The locked corners are unchanged. No mismatch; resamp and comp2 extracted, the other blocks schematic; every run used the netlists of the final revision of this change (the extracted resamp netlist is the same file that CI simulates).
+`make crossings` runs each block's shortest bench once at seven crossings of the specification's ranges, outside CI, through `runs/extra.toml` (the converter's configuration with more corners). The locked corners are unchanged. No mismatch; resamp and comp2 extracted, the other blocks schematic. Every run used the final layouts of resamp and comp2 (the extracted resamp netlist is the same file that CI simulates). The stress, trim and decision runs used the final schematics too. The startup, loop and settle runs were made before the last revisions of comp1, the trim DAC, the bootstrapped switch and cdac1's VCM switches, which sit on the stage-1 top plates and bottoms; they were not repeated.
 
 | Corner | Process | VDDA | Temp | R and C |
 |---|---|---|---|---|
