@@ -30,3 +30,13 @@ At 7 the residue and top-plate voltages carry about 1 mV of integration error an
 The trim bench later found the cause of that spread (doc/notes/comp-trim-repeatability.md): the tanh clock has no breakpoints, so a time step could run across comp1's 60 ps evaluation, and with trtol 2 small inputs were decided by integration error. The converter decks now drive CLK from a pulse source, whose breakpoints put time points on every evaluation, and take back the 20% that the tanh clock saved. `xtrtol=2` has not been tried again on the pulse clock: the rule for adopting it is that every code, trim code and OFFSET of all 18 offset and staircase runs stays the same, and that comparison (36 whole-converter runs) did not fit in this revision's CPU time. The decks keep trtol 1.
 
 The whole `.ci/run` on a clean clone took about 30 and 40 minutes in two runs on this 8-core machine, 27 and 36 of them in the sign-off's spec check (18 whole-converter runs side by side). On a 2-core machine the same check would take about four times as long.
+
+## This revision (resamp and comp2 extracted)
+
+| Run | Simulated | CPU time |
+|---|---|---|
+| `staircase` at tt, tanh clock, before the pulse clock | 3.9 us | 13.9 min (`signoff sim`) |
+| `powerup` at ss_cold, pulse clock | 4.8 us | 9.8 min (`make powerup`) |
+| `powerup` at ff_hot, pulse clock | 4.8 us | 13.3 min (`make powerup`) |
+
+The clean-clone `.ci/run` of commit 2bfbd9e took 57.8 minutes of wall time and 309 CPU-minutes on 8 cores, of which 49.5 minutes were the converter configuration's spec check; crossed-corner runs of up to four processes shared the machine for most of it. The trim rows at every corner, added after that run, cost about 16 more trim runs of about 1.5 CPU-minutes each.
