@@ -31,7 +31,7 @@ resamp (the residue amplifier with its bias and CMFB) and comp2 are drawn, and e
 | Offset before calibration (printed only) | +0.5 to +3.5 LSB | none | same runs |
 | Residue amplifier phase margin | 85.3 / 90.5 / 82.0 deg | ≥ 55 deg | `loop`, tt / ss_cold / ff_hot, extracted |
 | Common-mode loop phase margin | 83.8 / 89.8 / 82.4 deg | ≥ 45 deg | `loop`, tt / ss_cold / ff_hot, extracted |
-| Residue settling error | 2.0e-6 / 3.3e-4 / 5.0e-7 FS2 | ≤ 1/256 FS2 | `settle`, tt / ss_cold / ff_hot, extracted |
+| Residue settling error | 2.0e-6 / 3.3e-4 / 7.5e-7 FS2 | ≤ 1/256 FS2 | `settle`, tt / ss_cold / ff_hot, extracted |
 | Residue amplifier output common mode | 2.1 / 0.9 / 2.5 mV | ≤ 20 mV | `settle`, tt / ss_cold / ff_hot, extracted |
 | Bias start-up time | 1.11 / 1.26 / 1.07 us | ≤ 5 us | `startup`, tt / ss_cold / ff_hot, extracted |
 | Residue amplifier DC gain over ±0.2 V | 67.5 / 66.3 / 67.0 dB | ≥ 66 dB | `signoff/resamp.toml`, extracted resamp |
