@@ -18,4 +18,4 @@ The trim testbench therefore drives CLK from a pulse source with 100 ps edges, w
 
 KLU and device bypass, which the whole-converter decks use, made this testbench 7 to 12 times slower (105 s against 14 s for one search step, 340 s against 28 s for the ramp above), so the trim testbench does without them.
 
-The whole-converter decks still use the tanh clock, so their trim codes still depend on the tolerance until their clock edges get breakpoints as well. That change, and a rerun of the offset deck at `xtrtol` 1 and 2, have not been made.
+The whole-converter decks now drive CLK from the same kind of pulse source. A rerun of the offset deck at `xtrtol` 1 and 2 on the pulse clock has not been made.
