@@ -227,13 +227,6 @@ dict for {key xs} $reach {
 }
 
 # Substrate ties: a rail under the pair and a strip up each side of the NMOS rows
-proc tap_strip {diff contact x1 y1 x2 y2} {
-    rect $diff [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x2 + 0.165}] [expr {$y2 + 0.165}]
-    rect li [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
-    rect $contact $x1 $y1 $x2 $y2
-    rect mcon $x1 $y1 $x2 $y2
-    rect m1 [expr {$x1 - 0.065}] [expr {$y1 - 0.065}] [expr {$x2 + 0.065}] [expr {$y2 + 0.065}]
-}
 tap_strip psd psc [expr {-$edge + 0.165}] [expr {$y_rail_p - 0.085}] [expr {$edge - 0.165}] [expr {$y_rail_p + 0.085}]
 foreach side {-1 1} {
     set x [expr {$side * ($edge - 0.25)}]

@@ -31,3 +31,11 @@ proc stub {x y1 y2 {width 0.23}} {
     set half [expr {$width / 2.0}]
     rect m1 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
+
+proc tap_strip {diff contact x1 y1 x2 y2} {
+    rect $diff [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x2 + 0.165}] [expr {$y2 + 0.165}]
+    rect li [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
+    rect $contact $x1 $y1 $x2 $y2
+    rect mcon $x1 $y1 $x2 $y2
+    rect m1 [expr {$x1 - 0.065}] [expr {$y1 - 0.065}] [expr {$x2 + 0.065}] [expr {$y2 + 0.065}]
+}

@@ -18,14 +18,6 @@ proc tag {name layer x y {port 0}} {
     }
 }
 
-proc tap_strip {diff contact x1 y1 x2 y2} {
-    rect $diff [expr {$x1 - 0.165}] [expr {$y1 - 0.165}] [expr {$x2 + 0.165}] [expr {$y2 + 0.165}]
-    rect li [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
-    rect $contact $x1 $y1 $x2 $y2
-    rect mcon $x1 $y1 $x2 $y2
-    rect m1 [expr {$x1 - 0.065}] [expr {$y1 - 0.065}] [expr {$x2 + 0.065}] [expr {$y2 + 0.065}]
-}
-
 # Place a device with its gate contacts below the diffusion, its bounding box from x up and its
 # diffusion from ybase up, and return {columns fingers pad_low pad_high}. The offsets are those of
 # the kit generator (guard 0), which puts the bounding box at the box corner.
