@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 
-.PHONY: all deps build staircase test signoff unit pending blocks clean crossings powerup
+.PHONY: all deps build staircase test signoff unit pending blocks clean crossings powerup sine
 
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blk_*.sp) benches/cp1.sp
@@ -11,6 +11,7 @@ all: build
 
 include rtl/rtl.mk
 include layout/layout.mk
+include flow/flow.mk
 
 build: cosim layout
 	$(PYTHON) tools/gen_cdac.py --check
@@ -37,7 +38,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 signoff: build
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# outside CI: one bench at the crossed corners, and the power-up run
+# outside CI: one bench at the crossed corners, the power-up run and the sine
 CROSSED_CORNERS := ss_hot_low,ss_cold_high,ff_hot_low,ss_cold_rclow,ff_hot_rchigh,sf,fs
 CROSSING_BENCHES := startup loop settle stress decision trim
 
@@ -46,6 +47,9 @@ crossings: build
 
 powerup: build
 	signoff sim runs/extra.toml powerup --corner $(CORNER) --out build/powerup/$(CORNER)
+
+sine: build
+	signoff sim runs/extra.toml sine --corner tt --out build/sine
 
 pending:
 	@cat signoff/pending

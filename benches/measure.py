@@ -3,6 +3,7 @@
 
 staircase: `level E code C` for the eight levels and `supply I V` -> error_lsb, vdda_mw
 offset:    `conversion K code C offset O` for the four conversions -> cal_lsb, raw_lsb
+sine:      `record N samples M cycles` and `sample K code C` -> sndr_db, sfdr_db, enob
 table:     the staircase as input, code and error for each level, from a run folder
 """
 import os
@@ -10,16 +11,21 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.figures import coherent_spectrum  # noqa: E402
+from model.levels import read_levels  # noqa: E402
+
 STAIRCASE_LEVELS = (64, 192, 320, 448, 576, 704, 832, 960)
 OFFSET_CONVERSIONS = 4
 # A shorted input lies on the edge between codes 511 and 512.
 MID_EDGE = 511.5
-LSB_V = 1.6 / 1024
 
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 LEVEL = re.compile(rf"^level {NUMBER} code {NUMBER}$")
 SUPPLY = re.compile(rf"^supply {NUMBER} {NUMBER}$")
 CONVERSION = re.compile(rf"^conversion {NUMBER} code {NUMBER} offset {NUMBER}$")
+RECORD = re.compile(rf"^record {NUMBER} samples {NUMBER} cycles$")
+SAMPLE = re.compile(rf"^sample {NUMBER} code {NUMBER}$")
 
 
 def whole(text, what):
@@ -67,9 +73,10 @@ def levels_and_supply(text):
 def table(text):
     levels, _ = levels_and_supply(text)
     rows = []
+    lsb = read_levels()["lsb"]
     for level in STAIRCASE_LEVELS:
         code = round(levels[level])
-        rows.append(f"level {level}: input {(level - MID_EDGE) * LSB_V:+.6f} V, code {code}, error {code - level:+d} LSB")
+        rows.append(f"level {level}: input {(level - MID_EDGE) * lsb:+.6f} V, code {code}, error {code - level:+d} LSB")
     return rows
 
 
@@ -100,9 +107,39 @@ def offset(text):
     return {"cal_lsb": sum(codes) / len(codes) - MID_EDGE, "raw_lsb": sum(raw) / len(raw) - MID_EDGE}
 
 
+def sine(text):
+    record, samples = None, {}
+    for line in text.splitlines():
+        line = line.strip()
+        if match := RECORD.match(line):
+            if record is not None:
+                raise MeasureError("record appears twice")
+            record = (whole(match.group(1), "record length"), whole(match.group(2), "cycle count"))
+        elif match := SAMPLE.match(line):
+            index = whole(match.group(1), "sample")
+            if index in samples:
+                raise MeasureError(f"sample {index} appears twice")
+            samples[index] = whole(match.group(2), "code")
+    if record is None:
+        raise MeasureError("no record line")
+    count, cycles = record
+    if sorted(samples) != list(range(count)):
+        raise MeasureError(f"expected samples 0 to {count - 1}, got {len(samples)}")
+    try:
+        spectrum = coherent_spectrum([samples[k] for k in range(count)], cycles)
+    except ValueError as error:
+        raise MeasureError(str(error)) from error
+    # the sine's amplitude in codes shows a clipped or absent input
+    return {"sndr_db": spectrum["sndr_db"], "sfdr_db": spectrum["sfdr_db"],
+            "enob": (spectrum["sndr_db"] - 1.76) / 6.02, "amplitude_codes": spectrum["amplitude_codes"]}
+
+
+MODES = {"staircase": staircase, "offset": offset, "sine": sine}
+
+
 def main(argv):
-    if not argv or argv[0] not in ("staircase", "offset", "table") or len(argv) != (2 if argv[0] == "table" else 1):
-        print("usage: measure.py staircase|offset, or measure.py table FOLDER")
+    if not argv or argv[0] not in (*MODES, "table") or len(argv) != (2 if argv[0] == "table" else 1):
+        print("usage: measure.py staircase|offset|sine, or measure.py table FOLDER")
         return 2
     folder = Path(argv[1]) if argv[0] == "table" else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -110,7 +147,7 @@ def main(argv):
         if argv[0] == "table":
             print("\n".join(table(text)))
             return 0
-        figures = staircase(text) if argv[0] == "staircase" else offset(text)
+        figures = MODES[argv[0]](text)
     except (OSError, MeasureError) as error:
         print(f"measure {argv[0]}: {error}")
         return 1

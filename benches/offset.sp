@@ -1,7 +1,7 @@
 Motnull offset: calibration, then a shorted input converted four times
 .include $ROOT/circuits/motnull_adc.spice
 .include $ROOT/benches/converter.inc
-.model motnull_seq d_cosim simulation="$ROOT/build/cosim/motnull_cosim.so" delay=1.5n
+.model motnull_seq d_cosim simulation="$ROOT/build/cosim/motnull_cosim.so" delay={seq_delay}
 
 .param trst = 2n
 .param tfirst = 2205n

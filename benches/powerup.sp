@@ -1,7 +1,7 @@
 Motnull power-up: supply ramp, bias start, RST_N released before BIAS_OK, calibration, conversions
 .include $ROOT/circuits/motnull_adc.spice
 .include $ROOT/benches/converter.inc
-.model motnull_seq d_cosim simulation="$ROOT/build/cosim/motnull_cosim.so" delay=1.5n
+.model motnull_seq d_cosim simulation="$ROOT/build/cosim/motnull_cosim.so" delay={seq_delay}
 
 * RST_N rises 50 ns after the 1 us ramps end, well before the bias can report
 .param trst = 1050n

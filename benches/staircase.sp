@@ -1,7 +1,7 @@
 Motnull staircase: calibration, then eight DC levels at the centres of codes 64 to 960
 .include $ROOT/circuits/motnull_adc.spice
 .include $ROOT/benches/converter.inc
-.model motnull_seq d_cosim simulation="$ROOT/build/cosim/motnull_cosim.so" delay=1.5n
+.model motnull_seq d_cosim simulation="$ROOT/build/cosim/motnull_cosim.so" delay={seq_delay}
 
 * timing: RST_N rises at trst, the first normal frame starts at tfirst (R0 of that frame)
 .param trst = 2n

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -133,3 +134,46 @@ def test_offset_refuses_a_code_caught_between_two_values():
     rows = [(1, 512, 3), (2, 511.5, 3), (3, 511, 3), (4, 512, 3)]
     with pytest.raises(measure.MeasureError, match="code 511.5 is not a whole number"):
         measure.offset(numbered_offset_log(rows))
+
+
+def sine_log(codes, cycles=61, skip=None, repeat=None):
+    lines = [f"record {len(codes)} samples {cycles} cycles"]
+    for k, code in enumerate(codes):
+        if k != skip:
+            lines.append(f"sample {k} code {int(code)}")
+        if k == repeat:
+            lines.append(f"sample {k} code {int(code)}")
+    return "\n".join(lines) + "\n"
+
+
+def quantised_sine(amplitude_codes, cycles=61, count=128, spur=0.0):
+    phase = 2 * numpy.pi * cycles * numpy.arange(count) / count + 0.3
+    return numpy.floor(512 + amplitude_codes * numpy.sin(phase) + spur * numpy.sin(3 * phase))
+
+
+def test_sine_of_an_ideal_quantiser():
+    # -1 dBFS, 10 bits: 6.02*10 + 1.76 - 1 = 60.96 dB, within the spread of a 128-point record
+    figures = measure.sine(sine_log(quantised_sine(512 * 10 ** (-1 / 20))))
+    assert figures["sndr_db"] == pytest.approx(60.96, abs=0.6)
+    assert figures["amplitude_codes"] == pytest.approx(456.3, abs=1)
+    assert figures["enob"] == pytest.approx((figures["sndr_db"] - 1.76) / 6.02)
+
+
+def test_sine_sees_halved_amplitude_and_a_spur():
+    half = measure.sine(sine_log(quantised_sine(256 * 10 ** (-1 / 20))))
+    assert half["sndr_db"] == pytest.approx(60.96 - 6.02, abs=0.8)
+    spur = measure.sine(sine_log(quantised_sine(456, spur=4.56)))
+    assert spur["sfdr_db"] == pytest.approx(40, abs=1)
+    assert spur["sndr_db"] < 41
+
+
+def test_sine_missing_repeated_or_unrecorded_fails():
+    codes = quantised_sine(456)
+    with pytest.raises(measure.MeasureError):
+        measure.sine(sine_log(codes, skip=7))
+    with pytest.raises(measure.MeasureError):
+        measure.sine(sine_log(codes, repeat=7))
+    with pytest.raises(measure.MeasureError):
+        measure.sine("\n".join(sine_log(codes).splitlines()[1:]))
+    with pytest.raises(measure.MeasureError):
+        measure.sine(sine_log(codes, cycles=64))
