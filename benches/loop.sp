@@ -132,6 +132,8 @@ let tcm_db = db(tcm)
 let gain_db = db(gain)
 let tdm_deg = 180+cph(tdm)*180/pi
 let tcm_deg = 180+cph(tcm)*180/pi
+* loop gains for the datasheet's plot
+wrdata loop_gain.txt tdm_db tdm_deg tcm_db tcm_deg
 meas ac f_dm when tdm_db=0 fall=1
 meas ac pm find tdm_deg at=f_dm
 meas ac f_cm when tcm_db=0 fall=1

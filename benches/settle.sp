@@ -23,6 +23,8 @@ let vc = (v(aoutp)+v(aoutn))/2-v(vcm)
 meas tran up_end find vd at=200n
 meas tran up_final find vd at=1.2u
 meas tran up_cm find vc at=200n
+* waveform for the datasheet's plot
+wrdata settle_up.txt vd
 alterparam g4 = -1
 reset
 tran 50p 1.2u
@@ -31,6 +33,7 @@ let vc = (v(aoutp)+v(aoutn))/2-v(vcm)
 meas tran dn_end find vd at=200n
 meas tran dn_final find vd at=1.2u
 meas tran dn_cm find vc at=200n
+wrdata settle_dn.txt vd
 let e_up = abs(tran1.up_end-tran1.up_final)
 let e_dn = abs(dn_end-dn_final)
 let error_fs2 = (e_up+e_dn+abs(e_up-e_dn))/2/0.4
