@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 
-.PHONY: all deps build staircase test signoff unit pending blocks clean crossings powerup sine
+.PHONY: all deps build staircase test signoff unit pending blocks clean crossings powerup sine plots
 
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blk_*.sp) benches/cp1.sp
@@ -50,6 +50,14 @@ powerup: build
 
 sine: build
 	signoff sim runs/extra.toml sine --corner tt --out build/sine
+
+# datasheet plots from the run folders of a sign-off run, and the layouts
+RUNS ?= build/signoff/adc/spec
+PYTHON_EXE ?= python3
+
+plots: layout
+	$(PYTHON) tools/plots.py $(RUNS)
+	$(PYTHON_EXE) layout/render.py
 
 pending:
 	@cat signoff/pending

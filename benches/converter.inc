@@ -3,7 +3,7 @@
 
 * Every sequencer output reaches its driver this long after the clock edge that launched it: the
 * routed sequencer's budget, clock tree included, which the flow's constraints hold it to
-.param seq_delay = 1.5n
+.param seq_delay = 2.5n
 
 * sequencer supply
 vddd vddd 0 pwl(0 {vddd*supply_start} {supply_ramp} {vddd})

@@ -24,14 +24,17 @@ def environment(name):
 
 def load_params(args):
     if args.params:
-        return json.loads(Path(args.params).read_text()), Path(os.environ.get("SIGNOFF_DIR")
-                                                               or Path(args.params).parent)
+        folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model")
+        folder.mkdir(parents=True, exist_ok=True)
+        return json.loads(Path(args.params).read_text()), folder
     # Imported here so that the model runs without the block simulations
-    from model.params import measure
+    from model.params import measure, summary
     folder = Path(environment("SIGNOFF_DIR"))
-    params = measure(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), str(folder))
+    params, extras = measure(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), str(folder))
     # Kept so that the run can be repeated with --params
     (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    for name, value in summary(params, extras).items():
+        print(f"{name} = {value:.6g}")
     return params, folder
 
 
@@ -44,9 +47,7 @@ def report(results, params):
              ("offset_lsb", results["offset_lsb"]),
              ("trim_code", results["trim_code"]),
              ("offset_code", results["offset_code"]),
-             ("comp1_noise_mv_estimate", params["comp1_noise_v"] * 1e3),
-             ("comp2_noise_mv_estimate", params["comp2_noise_v"] * 1e3),
-             ("amp_noise_mv_estimate", math.sqrt(params["amp_noise_v2"]) * 1e3)]
+             ("comp1_residual_mv", results["comp1_residual_mv"])]
     for name, value in lines:
         if not math.isfinite(value):
             raise ValueError(f"{name} is {value}")

@@ -4,8 +4,9 @@
 // (two steps a frame) and five offset conversion frames before it converts;
 // codes forced by TRIM_LOAD skip the search and the offset frames, and a BIAS_OK
 // that falls sends it back to wait, with DVALID and both codes held.
-// Every switch phase is registered, and a phase that moves on both clock edges
-// is the XOR of a rising-edge and a falling-edge flop, which keeps it glitch-free.
+// Every switch phase is registered. A phase that moves on both clock edges is the
+// XOR of a rising-edge and a falling-edge flop, which keeps it glitch-free, and one
+// that moves on one edge only leaves its flop directly.
 // Each comparator decision is captured once, by the phase flop that switches its
 // group, and later read back from the phase outputs.
 module motnull_seq (
@@ -151,6 +152,30 @@ module motnull_seq (
     return p;
   endfunction
 
+  // Phases that only move at falling edges (the decided groups, which switch from an odd
+  // half-cycle up to t = 39 or 11, en1 and rstin) and only at rising edges (samp and cal).
+  // A phase listed here must never change on the other edge in any mode, or it will lag.
+  function automatic phases_t fall_only_mask();
+    phases_t p;
+    p = '0;
+    p.s1_up = '1;
+    p.s1_dn = '1;
+    p.s1_mid = '1;
+    p.en1 = 1'b1;
+    p.rstin = 1'b1;
+    p.s2_up = '1;
+    p.s2_dn = '1;
+    return p;
+  endfunction
+
+  function automatic phases_t rise_only_mask();
+    phases_t p;
+    p = '0;
+    p.samp = 1'b1;
+    p.cal = 1'b1;
+    return p;
+  endfunction
+
   logic [4:0] cycle, cycle_next;
   mode_t mode, mode_next;
   logic [2:0] index, index_next;
@@ -170,7 +195,9 @@ module motnull_seq (
   logic [2:0] votes, votes_next;
   logic [5:0] trial, trial_next, trim_next;
   logic signed [5:0] offset, offset_next;
-  logic signed [7:0] offset_sum, offset_sum_next, offset_total;
+  logic signed [7:0] offset_sum, offset_sum_next, offset_total, offset_rounded;
+  logic signed [11:0] dout_base, dout_base_up, total_base, total_base_up;
+  logic signed [11:0] rounded_base, rounded_base_up;
 
   phases_t phase_rise, phase_fall, phase;
 
@@ -261,8 +288,20 @@ module motnull_seq (
     end
   end
 
+  // D2 arrives at F5, half a period before R6 uses it. Every sum with D2 is therefore
+  // split at bit 6, and the high part comes from one of two registered bases, so only a
+  // 6-bit addition and a select are left after F5.
+  function automatic logic signed [11:0] late_sum(input logic signed [11:0] base,
+                                                   input logic signed [11:0] base_up,
+                                                   input logic [5:0] fine);
+    logic [6:0] low;
+    low = {1'b0, base[5:0]} + {1'b0, fine};
+    return {low[6] ? base_up[11:6] : base[11:6], low[5:0]};
+  endfunction
+
   // Trim search and offset codes, updated at rising edges
-  assign offset_total = offset_sum + {{3{~d2[1]}}, d2[2:6]};
+  assign offset_total = 8'(late_sum(total_base, total_base_up, d2));
+  assign offset_rounded = 8'(late_sum(rounded_base, rounded_base_up, d2));
 
   always_comb begin
     trim_next = trim;
@@ -284,7 +323,7 @@ module motnull_seq (
     if (boundary && (mode_next == OFFSET) && (mode != OFFSET)) offset_sum_next = 0;
     if ((mode == OFFSET) && bias_sync && (cycle_next == 6) && (residue == COUNT)) begin
       offset_sum_next = offset_total;
-      if (index == 4) offset_next = 6'((offset_total + 8'sd2) >>> 2);
+      if (index == 4) offset_next = 6'(offset_rounded >>> 2);
     end
 
     if (boundary && load_request) begin
@@ -312,6 +351,12 @@ module motnull_seq (
       trial <= 6'd32;
       offset <= 6'sd0;
       offset_sum <= 8'sd0;
+      dout_base <= -12'sd16;
+      dout_base_up <= 12'sd48;
+      total_base <= -12'sd32;
+      total_base_up <= 12'sd32;
+      rounded_base <= -12'sd30;
+      rounded_base_up <= 12'sd34;
       trim_flag <= 1'b0;
       d1_prev <= 5'd0;
       dout <= 10'd0;
@@ -343,6 +388,15 @@ module motnull_seq (
       // Correction
       // R19, the last edge at which the stage-1 groups still hold the code
       if (cycle == LAST_CYCLE - 5'd1) d1_prev <= d1_held;
+      // Bases of the sums with D2, with 64 added for a carry out of the low bits. They
+      // follow D1, OFFSET and the sum a cycle late, which is exact at R6, because those
+      // only change at R19, R0 and R6.
+      dout_base <= $signed({2'b00, d1_prev, 5'd0}) - 12'sd16 - 12'(offset);
+      dout_base_up <= $signed({2'b00, d1_prev, 5'd0}) + 12'sd48 - 12'(offset);
+      total_base <= 12'(offset_sum) - 12'sd32;
+      total_base_up <= 12'(offset_sum) + 12'sd32;
+      rounded_base <= 12'(offset_sum) - 12'sd30;
+      rounded_base_up <= 12'(offset_sum) + 12'sd34;
       // A residue amplified while the bias was down, even for a moment, gives no DVALID
       if (boundary) begin
         residue_good <= bias_sync && !bias_dropped;
@@ -351,14 +405,13 @@ module motnull_seq (
         bias_dropped <= 1'b1;
       end
       dvalid <= (cycle_next == 6) && (residue == NORMAL) && residue_good && bias_sync;
-      if ((cycle_next == 6) && (residue == NORMAL)) dout <= corrected(d1_prev, d2, offset);
+      if ((cycle_next == 6) && (residue == NORMAL))
+        dout <= corrected(late_sum(dout_base, dout_base_up, d2));
     end
   end
 
-  function automatic logic [9:0] corrected(input logic [4:0] coarse, input logic [5:0] fine,
-                                           input logic signed [5:0] cancel);
-    logic signed [11:0] code;
-    code = $signed({2'b00, coarse, 5'd0}) + $signed({6'd0, fine}) - 12'sd16 - 12'(cancel);
+  // 32 D1 + D2 - 16 - OFFSET, clamped to the code range
+  function automatic logic [9:0] corrected(input logic signed [11:0] code);
     if (code < 0) return 10'd0;
     if (code > 1023) return 10'd1023;
     return code[9:0];
@@ -377,16 +430,20 @@ module motnull_seq (
 
   // Dual-edge phase registers. Each edge toggles only its own flop, and the
   // flop takes the wanted level XOR the other one, so phase = rise ^ fall.
+  // A single-edge phase keeps the other edge's flop at zero, so synthesis drops that
+  // flop and the XOR.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) phase_rise <= frame_phases(39, BIAS_WAIT, 3'd0, NONE, 5'd0, 6'd0);
-    else phase_rise <= frame_phases(2 * cycle_next, mode_next, index_next, residue_next,
-                                    d1_held, d2_held) ^ phase_fall;
+    if (!rst_n)
+      phase_rise <= frame_phases(39, BIAS_WAIT, 3'd0, NONE, 5'd0, 6'd0) & ~fall_only_mask();
+    else phase_rise <= (frame_phases(2 * cycle_next, mode_next, index_next, residue_next,
+                                     d1_held, d2_held) ^ phase_fall) & ~fall_only_mask();
   end
 
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) phase_fall <= '0;
-    else phase_fall <= frame_phases(2 * cycle + 1, mode, index, residue, d1_live, d2_live)
-                       ^ phase_rise;
+    if (!rst_n)
+      phase_fall <= frame_phases(39, BIAS_WAIT, 3'd0, NONE, 5'd0, 6'd0) & fall_only_mask();
+    else phase_fall <= (frame_phases(2 * cycle + 1, mode, index, residue, d1_live, d2_live)
+                        ^ phase_rise) & ~rise_only_mask();
   end
 
   assign phase = phase_rise ^ phase_fall;

@@ -147,6 +147,43 @@ def linearity(runs, samples):
     save(figure, "model_linearity.png", f"model bench, tt, samples 1 to {samples}, extracted resamp and comp2")
 
 
+def printed(path, name):
+    """The one value that a run printed as `name = number`."""
+    values = [float(line.split("=")[1]) for line in read(path).splitlines()
+              if line.split("=")[0].strip() == name and line.count("=") == 1]
+    if len(values) != 1:
+        raise PlotError(f"{path} prints {name} {len(values)} times")
+    return values[0]
+
+
+def offsets(runs, samples):
+    """Offset after calibration of the model and of the whole converter, by corner, same samples."""
+    model, converter = {}, {}
+    for corner in CORNERS:
+        model[corner] = [printed(folder(runs, "model", corner, k) / "command.log", "offset_lsb")
+                         for k in range(1, samples + 1)]
+        converter[corner] = [measure.offset(read(folder(runs, "offset", corner, k) / "run.log"))["cal_lsb"]
+                             for k in range(1, samples + 1)]
+    return model, converter
+
+
+def offset_distribution(runs, samples):
+    model, converter = offsets(runs, samples)
+    figure, axis = plt.subplots(figsize=SIZE)
+    bins = numpy.arange(-2.125, 2.25, 0.25)
+    axis.hist([sum(model.values(), []), sum(converter.values(), [])], bins=bins,
+              label=["model", "transistors, extracted core"])
+    for limit in (-2, 2):
+        axis.axvline(limit, color="0.5", ls="--", lw=0.8)
+    axis.set_xlabel("offset after calibration (LSB)")
+    axis.set_ylabel("runs")
+    axis.legend(fontsize=7)
+    axis.set_title(f"Offset after calibration, {samples} mismatch samples at each of three corners", fontsize=9)
+    save(figure, "offset_distribution.png", "model and offset benches, tt/ss_cold/ff_hot, samples 1 to 5")
+    for corner in CORNERS:
+        print(f"plots: offset {corner}: model {model[corner]}, converter {converter[corner]}")
+
+
 def main(argv):
     if len(argv) != 1:
         print("usage: plots.py RUNS   (a spec folder of a sign-off run, such as build/signoff/adc/spec)")
@@ -159,6 +196,7 @@ def main(argv):
         settling(runs)
         spectrum(runs)
         linearity(runs, 10)
+        offset_distribution(runs, 5)
     except (PlotError, measure.MeasureError, ValueError, OSError) as error:
         print(f"plots: {error}")
         return 1
