@@ -98,8 +98,8 @@ Second review
      - The sequencer's outputs and its comparator inputs each get a 1.5 ns budget. Whole-converter
        decks apply it at the d_cosim boundary (output delay of d_cosim, delay of the comparator
        bridges), and the stage-2 switches are sized to settle in the 3.5 ns that remain.
-     - ``staircase`` and ``offset`` decks; the flow's input and output constraints are not built
-       yet (pending row ``seq_io_budget``)
+     - ``staircase`` and ``offset`` decks; ``flow`` bench (the budget is now 2.5 ns, see the
+       review of the routed sequencer)
    * - S2
      - The offset was read as a whole code at a code edge. A shorted input ideally sits between
        codes 511 and 512, and a true offset of +2.9 LSB reads 514, which against mid-scale 512
@@ -199,3 +199,32 @@ covers it.
      - One include, ``benches/levels.inc``, for supplies, references and VCM; documents cite
        the Motnull architecture by title.
      - every deck includes it
+
+Review of the routed sequencer
+------------------------------
+
+The routed sequencer changed a budget of the architecture, so the case that broke it is kept here
+with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - At the slow Liberty (ss, 100 C, 1.60 V, 5% derate) a phase output left the routed block
+       2.46 ns after its clock edge: clock tree 0.92, flop 0.87, XOR of the two edge flops 0.37,
+       output buffer 0.29 ns. The tree and one flop alone take 1.8 ns, so the 1.5 ns budget of S1
+       cannot be met behind a clock tree. Two half-period paths through the correction adder
+       also missed by 0.47 ns.
+     - high
+     - The budget is 2.5 ns, set once as ``seq_delay`` in ``benches/converter.inc``; the decks'
+       d_cosim delay and the flow's output constraints both read it. Phases that change on one
+       edge leave a flop directly, and the part of DOUT known before the last stage-2 decision
+       is registered a cycle early. Stage 2 keeps 2.5 ns to settle; the staircase at ss_cold
+       read the same codes with 2.5 and 3.0 ns as with 1.5 ns.
+     - ``flow`` bench (slack at both corners), every whole-converter deck at 2.5 ns

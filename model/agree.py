@@ -36,7 +36,9 @@ def start_converter(folder, header, netlist):
     deck = folder / "offset.sp"
     deck.write_text(converter_deck(header, netlist))
     with open(folder / "offset.log", "w") as out, open(folder / "offset.err", "w") as err:
-        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
+        # the deck's own includes name $ROOT, which ngspice takes from the environment
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err,
+                                env={**os.environ, "ROOT": str(ROOT)})
 
 
 def converter_offset(folder, process):
