@@ -6,6 +6,9 @@ from model.converter import CODE_MAX, OFFSET_CONVERSIONS, Converter, sampler_dis
 SAMPLE_RATE_HZ = 5e6
 SINE_POINTS = 8192
 SINE_LEVEL_DBFS = -1.0
+# The specification's test frequency. The sampler's harmonics are simulated on a shorter coherent
+# record (2.27 MHz), and applied here at 2.4 MHz.
+SINE_FREQ_HZ = 2.4e6
 # Start phase of the test sine, away from a sample on a zero crossing
 SINE_PHASE = 0.1
 # A shorted input lies on the edge between codes 511 and 512.
@@ -33,11 +36,11 @@ def full_scale_peak(levels):
 
 
 def sndr(converter, points=SINE_POINTS):
-    """SNDR of a coherent sine at -1 dBFS near the sampler's test frequency, rectangular window.
+    """SNDR of a coherent sine at -1 dBFS near 2.4 MHz, rectangular window.
 
     Returns sndr_db, the sine's frequency and the spectrum in dBFS.
     """
-    cycles = coherent_cycles(converter.params["sampler"]["freq_hz"], points)
+    cycles = coherent_cycles(SINE_FREQ_HZ, points)
     amplitude = full_scale_peak(converter.levels) * 10 ** (SINE_LEVEL_DBFS / 20)
     theta = 2 * np.pi * cycles * np.arange(points) / points + SINE_PHASE
     vin = amplitude * np.cos(theta) + sampler_distortion(theta, amplitude, converter.params["sampler"])

@@ -291,3 +291,11 @@ def test_typical_case_file():
     assert -0.75 < results["dnl_lsb_min"] <= results["dnl_lsb_max"] < 0.75
     assert abs(results["offset_lsb"]) <= 2
     assert math.isfinite(results["inl_lsb_max"])
+
+
+def test_sine_runs_at_the_specified_frequency_whatever_the_sampler_run():
+    # the sampler deck's own record sits at 2.27 MHz; the SNDR test stays at 2.4 MHz
+    params = ideal_params()
+    params["sampler"]["freq_hz"] = 2.27e6
+    sine = sndr(quiet(params))
+    assert sine["frequency_hz"] == pytest.approx(2.4e6, rel=0.002)

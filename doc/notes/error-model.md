@@ -14,7 +14,7 @@ The bootstrapped switch's harmonics 2 to 5, as simulated near 2.4 MHz, are added
 
 | Figure | How it is obtained |
 |---|---|
-| `sndr_db` | 8192 samples at 5 MS/s, a prime number of cycles nearest to the sampler's test frequency (3931 cycles, 2.3993 MHz for 2.4 MHz), −1 dBFS, rectangular window, every bin but DC and the signal counted as noise and distortion |
+| `sndr_db` | 8192 samples at 5 MS/s, a prime number of cycles nearest to 2.4 MHz (3931 cycles, 2.3993 MHz), with the sampler harmonics that its deck simulates at 2.27 MHz, −1 dBFS, rectangular window, every bin but DC and the signal counted as noise and distortion |
 | `dnl_lsb`, `inl_lsb` | noiseless transfer after a noiseless calibration. A grid of LSB/8 brackets the first input at which each code 1 to 1023 is reached, and 24 bisection steps on all codes at once refine it. DNL of codes 1 to 1022 and INL against the end-point line |
 | `offset_lsb` | calibration with noise, then four conversions of a zero input, mean code less 511.5, as in the offset bench |
 
