@@ -20,7 +20,7 @@ A 5-bit SAR first stage samples the input on its capacitor array and resolves fi
 
 ## Results
 
-resamp (the residue amplifier with its bias and CMFB) and comp2 are drawn, and every bench that contains them simulates their extracted netlists; the other blocks are schematics with estimated wire loads. The sequencer runs in d_cosim. Each figure below names its run: bench, corners, mismatch samples and netlist ("extracted" means resamp and comp2 extracted, the rest schematic).
+resamp (the residue amplifier with its bias and CMFB) and comp2 are drawn, and every bench that contains them simulates their extracted netlists; the other blocks are schematics with estimated wire loads. The sequencer runs in d_cosim with a 2.5 ns output budget, and is routed on sky130hd by the stock OpenROAD flow. SNDR, DNL and INL come from the Python error model, whose parameters are simulated from the same blocks at each corner and mismatch sample. Each figure below comes from the clean-clone CI run of commit 7d7d31c (later commits change documents and the CI script's time line only) and names its run: bench, corners, mismatch samples and netlist ("extracted" means resamp and comp2 extracted, the rest schematic).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -40,11 +40,17 @@ resamp (the residue amplifier with its bias and CMFB) and comp2 are drawn, and e
 | Bootstrapped switch, largest junction forward bias | 0.192 / 0.180 / 0.216 V | ≤ 0.3 V | same runs |
 | comp1 residual after the trim search | 0.74 / 1.08 (not met) / 0.69 steps | ≤ 1 step | `trim`, tt / ss_cold / ff_hot, 5 mismatch samples a corner, extracted |
 | comp1 offset sigma over half the trim range | 0.149 / 0.162 / 0.150 | ≤ 0.25 (range ≥ 4 sigma) | `trim`, tt / ss_cold / ff_hot, 8 mismatch samples a corner, extracted |
+| SNDR, 2.4 MHz at -1 dBFS | 60.49 / 60.53 / 60.21 dB | ≥ 56 dB (stretch 58) | `model`, tt / ss_cold / ff_hot, extracted parameters |
+| DNL | -0.21 to +0.02 / -0.23 to +0.01 / -0.18 to +0.01 LSB | ±0.75 LSB | `model`, tt / ss_cold / ff_hot, 10 mismatch samples a corner, extracted parameters |
+| Offset after calibration, model less transistors | -0.75 / -0.75 / -0.75 LSB | ±1 LSB | `agree`, tt / ss_cold / ff_hot, extracted |
+| Routed sequencer, worst setup slack | +0.163 ns (slow), +1.621 ns (fast) | ≥ 0 | `flow`, slow and fast Liberty, 5% derate |
+| Routed sequencer, worst hold slack | +0.638 ns (slow), +0.192 ns (fast) | ≥ 0 | same run |
+| Routed sequencer, routing violations | 0 | 0 | same run |
 | Sequencer testbench failures | 0 | 0 | `make logic` |
 | Status bus and flag failures | 0 | 0 | `make logic` |
 | Unknown outputs after reset | 0 | 0 | `make reset` |
 
-The figures of every block, the layouts and their areas (resamp 9846 um², comp2 388 um²) are in `doc/datasheet.md`. Crossed corners are recorded in `doc/notes/crossed-corners.md` and the power-up runs in `doc/notes/powerup-runs.md`; both are make targets outside CI (`make crossings`, `make powerup CORNER=ss_cold`). A whole-converter run takes about 11 to 15 CPU-minutes (`doc/notes/converter-cpu-time.md`), and the converter's sign-off spec check took 49 minutes of a clean-clone CI run on 8 cores.
+The figures of every block, the layouts and their areas (resamp 9846 um², comp2 388 um²) are in `doc/datasheet.md`. Crossed corners are recorded in `doc/notes/crossed-corners.md` and the power-up runs in `doc/notes/powerup-runs.md`; both are make targets outside CI (`make crossings`, `make powerup CORNER=ss_cold`). The routed sequencer has 915 standard cells in 24605 um² of core (`make flow`). A whole-converter run takes about 11 to 15 CPU-minutes (`doc/notes/converter-cpu-time.md`) and a model run 3.5 to 4.6. @CITIME@
 
 Rows that are not met yet, and blocks, faults and checks that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -55,11 +61,13 @@ make staircase     # the main job: the whole converter at tt on the eight-level 
 make test          # installs the Python packages, builds, runs every test and the whole sign-off
 ```
 
-CI runs `bash .ci/run`, which checks that the tools are there, calls `make test` (which runs `signoff run` on every configuration in `signoff/`) and prints the pending list.
+CI runs `bash .ci/run`, which checks that the tools are there, calls `make test` (which runs `signoff run` on every configuration in `signoff/`), prints the pending list and ends with its wall time and the CPU time of everything it ran.
+
+Outside CI, `make sine` runs the whole converter on a coherent sine (about 90 CPU-minutes), `make plots` draws the datasheet's plots from the run folders of the last `make signoff` (or `RUNS=...`), and `make crossings` and `make powerup CORNER=ss_cold` run the crossed corners and the power-up deck.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic and netgen (the drawn blocks, through the sign-off command), KLayout, GNU make, g++ and Python 3 with pytest and NumPy, and the sky130A kit under `$PDK_ROOT`.
+The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic and netgen (the drawn blocks, through the sign-off command), KLayout, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME` (the routed sequencer, platform sky130hd), GNU make, g++ and Python 3 with pytest, NumPy and Matplotlib (plots only), and the sky130A kit under `$PDK_ROOT`.
 
 ## Reference levels
 
@@ -71,9 +79,12 @@ REF1 is set from the stage-1 top-plate parasitic, because the parasitic scales e
 |---|---|
 | `circuits/` | one subcircuit a block; `cdac1` and `cdac2` are written by `tools/gen_cdac.py` |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `flow/` | the sequencer's OpenROAD flow: design configuration, constraints, timing script and driver (`make flow`) |
+| `model/` | the Python error model, its block simulations (`model/decks/`) and the `model` and `agree` benches |
 | `layout/` | Magic Tcl scripts of the drawn blocks (resamp, comp2), their make rules and the PNG renderer |
-| `benches/` | sign-off decks (`staircase`, `offset`, `loop`, `settle`, `startup`, `stress`, `trim`, `powerup`, `comp2_decision`, `resamp_gain`), the shared includes `levels.inc`, `converter.inc` and `amplify.inc`, and block testbenches (`blk_*`, `cp1`) |
+| `benches/` | sign-off decks (`staircase`, `offset`, `loop`, `settle`, `startup`, `stress`, `trim`, `powerup`, `sine`, `comp2_decision`, `resamp_gain`), the shared includes `levels.inc`, `converter.inc` and `amplify.inc`, and block testbenches (`blk_*`, `cp1`) |
 | `tests/` | unit tests, the sequencer testbench and reset test, and the planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configurations (`adc`, `comp2`, `resamp`), the locked limits and the pending list |
-| `runs/` | a configuration for runs outside CI: crossed corners and power-up |
+| `tools/` | the array generator, the block-bench runner and the datasheet's plot script |
+| `runs/` | a configuration for runs outside CI: crossed corners, power-up and the sine |
 | `doc/` | block ports and timing, the datasheet, the design review, design notes and recorded attempts |

@@ -47,7 +47,7 @@ Inputs: 0 clk, 1 rst_n, 2 comp1, 3 comp2, 4 bias_ok, 5 cal_start, 6 trim_load, 7
 
 Outputs: 0 samp, 1 cal, 2 to 6 s1_up[1:5], 7 to 11 s1_dn[1:5], 12 to 16 s1_mid[1:5], 17 cf_amp, 18 cf_vcm, 19 en1, 20 amp, 21 rstin, 22 rst, 23 s2_top, 24 s2_trk, 25 to 29 s2_up[1:5], 30 to 34 s2_dn[1:5], 35 to 39 s2_mid[1:5], 40 s2_rest, 41 s2_cal, 42 s2_calmid, 43 en2, 44 to 49 trim[5:0], 50 to 59 dout[9:0], 60 dvalid, 61 to 72 status[11:0], 73 trim_flag, 74 spare (0).
 
-d_cosim's output delay is 1.5 ns, and the comparator inputs pass an adc_bridge with 1.5 ns rise and fall delay. Both stand for the routed sequencer's clock tree, flops and buffers, so every whole-converter deck sees the same input and output budget as the flow's constraints.
+d_cosim's output delay is `seq_delay` (2.5 ns, set in `benches/converter.inc`), and the comparator inputs pass an adc_bridge with 1.5 ns rise and fall delay. Both stand for the routed sequencer's clock tree, flops and buffers. The flow reads the same `seq_delay` for its output constraints, so every whole-converter deck sees the budget that the routed block is timed against.
 
 ## Frame timing
 

@@ -2,7 +2,7 @@
 
 Motnull converts one differential baseband channel to 10 bits at 5 MS/s from a 100 MHz clock. A frame of 20 clock cycles samples the input for 40 ns, resolves five first-stage decisions, amplifies the residue by 4 for 90 ns and resolves six second-stage decisions in the following frame. After reset the converter trims its first comparator and measures its own offset, and from then on every output code is corrected by the stored offset.
 
-Every figure states its source. The residue amplifier (resamp, with its bias and CMFB) and the second-stage comparator (comp2) are drawn, and every bench that contains them simulates their extracted netlists; the other blocks are schematics with estimated wire loads. The Python error model is not written yet. Figures that were not measured are marked so.
+Every figure states its source. The residue amplifier (resamp, with its bias and CMFB) and the second-stage comparator (comp2) are drawn, and every bench that contains them simulates their extracted netlists; the other blocks are schematics with estimated wire loads. Linearity and SNDR come from the Python error model, whose parameters are simulated at the same corner and mismatch sample from the same blocks. Figures that were not measured are marked so.
 
 ## Pins
 
@@ -34,7 +34,7 @@ CAL_START acts on its rising edge, so a level held high calibrates once. If BIAS
 
 ## Performance
 
-"Extracted" means resamp and comp2 from their extracted layouts and the other blocks as schematics. Every figure below comes from the clean-clone CI run of this revision (`signoff run signoff/adc.toml`), unless its source says otherwise.
+"Extracted" means resamp and comp2 from their extracted layouts and the other blocks as schematics. Every figure below comes from the clean-clone CI run of commit 7d7d31c (`.ci/run` with an empty HOME, which runs `signoff run signoff/adc.toml`; later commits change documents and the CI script's time line only), unless its source says otherwise. The plots are drawn from the same run's folders.
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ CAL_START acts on its rising edge, so a level held high calibrates once. If BIAS
 | Offset after calibration | tt, ss_cold, ff_hot, 5 mismatch samples each | -0.5 to +0.5 LSB (codes 511 and 512) | ±2 LSB | extracted, `offset` |
 | Offset before calibration | same runs | +0.5 to +3.5 LSB | printed only | extracted, `offset` |
 | Stored trim codes | same runs | 21 to 38 | 0 and 63 flag a part | extracted, `offset` |
-| Output common mode at the end of amplify, converter | same runs | 1.7 to 24.6 mV (one sample above 20 mV, at ss_cold) | 20 mV, budget | extracted, `offset` |
+| Output common mode at the end of amplify, converter | same runs | 1.8 to 25.0 mV (one sample above 20 mV, at ss_cold) | 20 mV, budget | extracted, `offset` |
 | Residue amplifier loop phase margin | tt / ss_cold / ff_hot | 85.3 / 90.5 / 82.0 deg | ≥ 55 deg | extracted, `loop` |
 | Common-mode loop phase margin | tt / ss_cold / ff_hot | 83.8 / 89.8 / 82.4 deg | ≥ 45 deg | extracted, `loop` |
 | Residue settling error at the end of amplify | tt / ss_cold / ff_hot | 2.0e-6 / 3.3e-4 / 7.5e-7 FS2 | ≤ 1/256 FS2 | extracted, `settle` |
@@ -53,10 +53,65 @@ CAL_START acts on its rising edge, so a level held high calibrates once. If BIAS
 | Bias start-up after a 1 us supply ramp | tt / ss_cold / ff_hot | 1.11 / 1.26 / 1.07 us | ≤ 5 us | extracted, `startup` |
 | comp1 residual after the trim search, worst of 5 samples | tt / ss_cold / ff_hot | 0.74 / 1.08 / 0.69 steps | ≤ 1 step | extracted, `trim` (ss_cold and ff_hot from `signoff sim` of the same rows) |
 | comp1 offset sigma over half the trim range, 8 samples | tt / ss_cold / ff_hot | 0.149 / 0.162 / 0.150 | ≤ 0.25 | same runs |
-| SNDR at 2.4 MHz, -1 dBFS | worst corner | not measured, the error model is not written yet | ≥ 56 dB | model |
-| DNL | every corner, mismatch | not measured, the error model is not written yet | ±0.75 LSB | model |
+| SNDR at 2.4 MHz, -1 dBFS | tt / ss_cold / ff_hot, no mismatch | 60.49 / 60.53 / 60.21 dB | ≥ 56 dB (stretch 58) | model, `model` |
+| SNDR at 2.4 MHz, -1 dBFS | tt, 10 mismatch samples | 60.34 to 60.49 dB | ≥ 56 dB | model, `model` |
+| DNL, codes 1 to 1022 | tt / ss_cold / ff_hot, 10 mismatch samples each | -0.21 to +0.02 / -0.23 to +0.01 / -0.18 to +0.01 LSB | ±0.75 LSB | model, `model` |
+| INL, end-point | same runs | -0.15 to +0.15 / -0.17 to +0.17 / -0.16 to +0.17 LSB | none | model, `model` |
+| Offset after calibration, model less transistors | tt / ss_cold / ff_hot, no mismatch | -0.75 / -0.75 / -0.75 LSB (model -0.25 / -0.25 / -0.25, transistors +0.50 / +0.50 / +0.50) | ±1 LSB | `agree` (model and the offset deck, extracted) |
+| SNDR of the whole converter, 2.38 MHz at -1 dBFS, 128 conversions | tt, no mismatch | 60.30 dB, SFDR 70.7 dB (revision before the 2.5 ns budget) | none (the row is the model's) | extracted, `make sine` |
 
 At ss_cold the staircase reads one code high at the bottom and one low at the top (65, 193, ..., 831, 959), and at ff_hot the reverse (63, 191, ..., 833, 961), because REF1 is set from the typical Cp1 and the full scale moves with the corner.
+
+![Staircase](img/staircase.png)
+
+![Loop gain](img/loop_gain.png)
+
+![Settling](img/settling.png)
+
+The plots are drawn by `make plots` (`tools/plots.py`) from the run folders of that CI run.
+
+## Error model
+
+Records that are too long for a transistor run (a 8192-point spectrum, DNL over every code, ten mismatch samples a corner) come from the Python error model in `model/`. It converts the way the sequencer does, decision by decision, and places every error where it arises: kT/C of both stages, each unit capacitor of both arrays as simulated under the run's mismatch sample, Cp1 and Cp2, the residue amplifier's gain over its output swing, its offset at its input carried to stage 2 by 1/β, its settling error and noise, both comparators' offsets and noise (comp1 after the trim search as the sequencer runs it), and the bootstrapped switch's harmonics at the test frequency. Its parameters come from three block simulations that the `model` bench runs at the same corner through the sign-off header and netlist, with resamp and comp2 extracted. Comparator and amplifier noise are estimates from .noise, because ngspice has no periodic noise analysis, and every figure that uses them says so.
+
+Parameters at the three corners (`model` bench, no mismatch, resamp and comp2 extracted, CI run):
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Stage-1 unit capacitor (4 um) | 34.45 fF | 40.18 fF | 29.27 fF |
+| Stage-2 unit capacitor (1.5 um) | 5.445 fF | 6.790 fF | 4.304 fF |
+| Cp1, a side | 92.0 fF | 92.1 fF | 89.6 fF |
+| Cp2, a side | 30.0 fF | 30.2 fF | 29.9 fF |
+| Residue amplifier gain, least over ±0.2 V | 63.2 dB | 62.9 dB | 62.2 dB |
+| Settling error at R19, largest | 0.8 uV | 130.9 uV | 0.2 uV |
+| Amplifier output noise, estimate | 273 uV rms | 265 uV rms | 322 uV rms |
+| comp1 noise, estimate | 0.59 mV rms | 0.49 mV rms | 0.66 mV rms |
+| comp1 trim step | 1.86 mV | 1.80 mV | 1.84 mV |
+| comp2 noise, estimate | 0.52 mV rms | 0.41 mV rms | 0.62 mV rms |
+| Sampler THD, held samples, 2.27 MHz | -88.8 dBc | -78.9 dBc | -87.6 dBc |
+| CPU time of the block simulations | 234 s | 259 s | 242 s |
+
+The gain is the large-signal gain that the model's charge equation needs to return the simulated residues, with Cp1 measured in the hold state. It reads about 4 dB below the gain from the OTA's own input nodes (67.5 / 66.3 / 67.0 dB), because capacitance between a top plate and an OTA output counts in the first figure. Cp1 with the extracted resamp is 92 fF at tt, against the 87 fF from which REF1 was set; the difference moves the full scale by 0.1%.
+
+![Model spectrum](img/model_spectrum.png)
+
+![Model DNL and INL](img/model_linearity.png)
+
+The model's offset after calibration and the whole converter's, both by the offset bench's definition (mean of four codes of a shorted input, less 511.5), for mismatch samples 1 to 5 at each corner (CI run: `model` and `offset` benches; the two benches draw their mismatch in different netlists, so the samples are compared as distributions):
+
+| Corner | model | transistors, extracted |
+|---|---|---|
+| tt | -0.50, +0.50, -0.50, -0.50, -0.50 | +0.50, +0.50, +0.50, +0.50, +0.50 |
+| ss_cold | +0.50, +0.50, -0.50, -0.50, -0.50 | +0.50, +0.50, +0.50, +0.50, +0.50 |
+| ff_hot | -0.25, -0.50, -0.50, -0.25, -0.50 | +0.50, +0.50, +0.50, -0.50, +0.50 |
+
+![Offset distributions](img/offset_distribution.png)
+
+The whole converter was also run on a coherent sine (`make sine`: tt, no mismatch, resamp and comp2 extracted, 128 conversions, 61 cycles at 2.3828 MHz, -1 dBFS). On the revision before the routed sequencer's changes (`seq_delay` 1.5 ns and the previous RTL) it gave SNDR 60.30 dB, SFDR 70.7 dB and ENOB 9.72, with a fundamental of 456.1 codes, in 91 CPU-minutes. The model gives 60.49 dB at tt. The model leaves out the switches' charge injection, comparator kickback and reference settling.
+
+The transistors read about 0.75 LSB higher than the model at every corner, both without mismatch (`agree`) and over the samples above. The cause was not traced. The model has no charge injection of the bootstrapped and calibration switches, which calibration does not see either.
+
+A model run takes 211 to 276 CPU-seconds, almost all of it in ngspice, against the 1.5 CPU-minutes of the Motnull architecture's CI budget, which is open in the pending list.
 
 ## Blocks
 
@@ -95,6 +150,18 @@ The comparator noise figures are estimates from a .noise analysis of the compara
 ![comp2](img/comp2_layout.png)
 
 Both are drawn by Magic Tcl scripts from the kit's device generators (`layout/`), with common-centroid input pairs and dummies, mirrored differential paths and every probed net labelled.
+
+## Routed sequencer
+
+The sequencer goes through the stock OpenROAD flow on sky130hd (`make flow`, `flow/`). It is timed with one Liberty loaded at a time, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with a 5% derate, a 100 MHz clock on both edges, comparator decisions arriving 1.5 ns after the rising edge, and every output due `seq_delay` = 2.5 ns after the edge that launched it, clock tree included. The whole-converter decks apply the same 2.5 ns at the d_cosim boundary.
+
+| Figure | Slow | Fast | Run |
+|---|---|---|---|
+| Worst setup slack | +0.163 ns | +1.621 ns | `flow` |
+| Worst hold slack | +0.638 ns | +0.192 ns | `flow` |
+| Latest output after its clock edge | 2.337 ns | 0.879 ns | `flow` |
+| Routing DRC and antenna violations | 0 and 0 | | `flow` |
+| Core area, standard cells | 24605 um², 915 cells (fill, tap and decap left out) | | `flow` |
 
 ## Screening
 
