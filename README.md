@@ -50,7 +50,7 @@ resamp (the residue amplifier with its bias and CMFB) and comp2 are drawn, and e
 | Status bus and flag failures | 0 | 0 | `make logic` |
 | Unknown outputs after reset | 0 | 0 | `make reset` |
 
-The figures of every block, the layouts and their areas (resamp 9846 um², comp2 388 um²) are in `doc/datasheet.md`. Crossed corners are recorded in `doc/notes/crossed-corners.md` and the power-up runs in `doc/notes/powerup-runs.md`; both are make targets outside CI (`make crossings`, `make powerup CORNER=ss_cold`). The routed sequencer has 915 standard cells in 24605 um² of core (`make flow`). A whole-converter run takes about 11 to 15 CPU-minutes (`doc/notes/converter-cpu-time.md`) and a model run 3.5 to 4.6. @CITIME@
+The figures of every block, the layouts and their areas (resamp 9846 um², comp2 388 um²) are in `doc/datasheet.md`. Crossed corners are recorded in `doc/notes/crossed-corners.md` and the power-up runs in `doc/notes/powerup-runs.md`; both are make targets outside CI (`make crossings`, `make powerup CORNER=ss_cold`). The routed sequencer has 915 standard cells in 24605 um² of core (`make flow`). A whole-converter run takes about 11 to 15 CPU-minutes (`doc/notes/converter-cpu-time.md`) and a model run 3.5 to 4.6. The clean-clone `.ci/run` of commit 7d7d31c took 79 minutes of wall time on 8 cores (4727 s), against the 30 minutes that CI aims at. Its CPU time was not measured: the script's `times` line ran in a pipeline's subshell and printed zero, and an outside poll of the CI shell's counters missed the moment after `make test` returned. The script now takes `times` in its own shell, and its next run prints the figure; until then the item stands in the pending list.
 
 Rows that are not met yet, and blocks, faults and checks that are not built yet, are listed in `signoff/pending`, which CI prints.
 
