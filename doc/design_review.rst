@@ -199,6 +199,11 @@ covers it.
      - One include, ``benches/levels.inc``, for supplies, references and VCM; documents cite
        the Motnull architecture by title.
      - every deck includes it
+   * - L11
+     - At ff, 1.62 V, 85 C the PMOS cascodes were in triode: OTA gain 41 dB, DNL -1 LSB.
+     - high
+     - Replica cascode bias stacks, wider PMOS, 40 uA output branch.
+     - ``dnl_low_supply_hot``, ``sndr_low_supply_hot``
 
 Review of the routed sequencer
 ------------------------------

@@ -144,7 +144,7 @@ set y_a [expr {$last + 1.0}]
 set top_a [expr {$y_a + 10}]
 
 set last [channel 1 [expr {$top_a + 0.6}] {
-    {vssa} {nr tail nd} {vbp det} {vbn rtail} {st rfold} {vbnc vbpc}
+    {vssa} {nr tail nd nbx} {vbp det} {vbn rtail} {st rfold} {vbnc vbpc}
     {amp} {amp_b} {rstin} {rstin_b} {vssa#s} {inp} {inn} {vssa#t}
 }]
 set y_b [expr {$last + 1.0}]
@@ -163,19 +163,20 @@ set last [channel 3 [expr {$top_c + 1.5}] {
     {rst_b} {vbpc} {vbp} {det} {okb#g}
 }]
 set y_p2 [expr {$last + 1.0}]
-set top_p2 [expr {$y_p2 + 20}]
+set top_p2 [expr {$y_p2 + 40}]
 
 set last [channel 4 [expr {$top_p2 + 0.6}] {
     {outn outp} {foldp foldn} {vdda} {vcm} {cmref} {cmc rfold} {st vbn} {det}
-    {vbnc vbpc okb bias_ok} {} {} {vbp}
+    {vbnc vbpc okb bias_ok} {pbx} {} {vbp}
 }]
 set y_p1 [expr {$last + 1.0}]
-set top_p1 [expr {$y_p1 + 8}]
+set top_p1 [expr {$y_p1 + 18}]
 
 set last [channel 5 [expr {$top_p1 + 0.6}] {{foldp foldn} {vdda} {rfold}}]
 set y_top [expr {$last + 0.8}]
 
-# Row A: tail, reference and bias NMOS, all L 2 um and 10 um fingers except the start-up devices.
+# Row A: tail, reference and bias NMOS, all L 2 um and 10 um fingers except the start-up devices
+# and the cascode bias stack.
 # The tail's sources take the even columns, as in the schematic's junction areas.
 proc alternate {nf even odd} {
     set nets {}
@@ -191,7 +192,8 @@ row nfet_01v8_lvt $y_a 0 1 [list \
     xcb_n1    10  2   1  -34.275 {vbpc vssa} vbn \
     xst_sense 5   1   1  -36.255 {st vssa} vbn \
     xst_kick  1   1   1  -38.235 {vbp vbn} st \
-    xcb_n2    1   2.5 1  -41.715 {vbnc vssa} vbnc \
+    xcb_nd    4   1   1  -41.715 {vbnc nbx} vbnc \
+    xcb_nc    0.7 1   1  -43.8   {nbx vssa} vbnc \
     xrep_tail 10  2   4   18.865 [alternate 4 vssa rtail] vbn \
     xrep_in   7.5 0.5 4   28.715 [alternate 4 rtail rfold] vcm \
     xok_n     10  2   4   32.565 [alternate 4 nd det] vbn \
@@ -307,37 +309,46 @@ foreach {name x out} {xcsn -49.28 outn xcsp 35.32 outp} {
 # cascode bias, the start-up pull-up and the PMOS halves of the output and CMFB switches.
 # The detector's standard-threshold inverters keep 0.5 um from the low-threshold devices.
 row pfet_01v8_lvt $y_p2 3 4 [list \
-    xpcasn    20   1.5  8 -15.02 [alternate 8 foldp outn] vbpc \
-    xpcasp    20   1.5  8   0.05 [alternate 8 foldn outp] vbpc \
-    xswron_p  4    0.35 1 -16.41 {vcm outn} rst_b \
-    xswcm_p   2    0.35 1 -17.70 {cmref cmc} rst_b \
-    xswrop_p  4    0.35 1  15.12 {outp vcm} rst_b \
-    xrep_pcas 20   1.5  4  16.41 [alternate 4 rfold cmref] vbpc \
-    xref_p1   8    2    1  24.22 {vdda vbp} vbp \
-    xref_p2   8    2    1  27.16 {vbn vdda} vbp \
-    xok_p     8    2    1  30.10 {vdda det} vbp \
-    xcb_p2    8    2    1  33.04 {vbnc vdda} vbp \
-    xcb_p1    1.3  2    1  35.98 {vdda vbpc} vbpc \
+    xpcasn    40   1.5  8 -15.57 [alternate 8 foldp outn] vbpc \
+    xpcasp    40   1.5  8   0.60 [alternate 8 foldn outp] vbpc \
+    xswron_p  4    0.35 1 -18.06 {vcm outn} rst_b \
+    xswcm_p   2    0.35 1 -19.35 {cmref cmc} rst_b \
+    xswrop_p  4    0.35 1  16.77 {outp vcm} rst_b \
+    xrep_pcas 40   1.5  4  18.06 [alternate 4 rfold cmref] vbpc \
+    xref_p1   24   2    1  25.87 {vdda vbp} vbp \
+    xref_p2   24   2    1  28.81 {vbn vdda} vbp \
+    xok_p     24   2    1  32.95 {vdda det} vbp \
+    xcb_p2    24   2    1  35.89 {vbnc vdda} vbp \
+    xcb_pb    20   1.5  1  38.83 {pbx vbpc} vbpc \
+    xcb_pa    6    2    1  44.50 {pbx vdda} vbpc \
 ]
 row pfet_01v8 $y_p2 3 4 {
-    xok_i1p 2 0.15 1 39.42 {okb vdda} det
-    xok_i2p 2 0.15 1 40.51 {vdda bias_ok} okb#g
+    xok_i1p 2 0.15 1 41.80 {okb vdda} det
+    xok_i2p 2 0.15 1 42.89 {vdda bias_ok} okb#g
+}
+
+# The row is too tall for the tap lines above and below it to reach its middle, so n-tap strips
+# stand between the tall devices.
+foreach x {-16.17 0.0 16.17 32.35} {
+    rect nsd [expr {$x - 0.25}] [expr {$y_p2 + 0.2}] [expr {$x + 0.25}] [expr {$top_p2 - 0.2}]
+    rect li [expr {$x - 0.165}] [expr {$y_p2 + 0.285}] [expr {$x + 0.165}] [expr {$top_p2 - 0.285}]
+    rect nsc [expr {$x - 0.085}] [expr {$y_p2 + 0.37}] [expr {$x + 0.085}] [expr {$top_p2 - 0.37}]
 }
 
 # the start-up pull-up's gate goes to the vssa track of channel 3, clear of row C's stubs
-lassign [device xst_pull pfet_01v8_lvt 0.42 20 1 -38.64 $y_p2] columns fingers pad_low pad_high
+lassign [device xst_pull pfet_01v8_lvt 0.42 20 1 -40.29 $y_p2] columns fingers pad_low pad_high
 foreach column $columns net {vdda st} {
     drop $column [expr {$y_p2 + 0.22}] 4 $net
 }
-drop -37.2 $pad_high 3 vssa
+drop -38.85 $pad_high 3 vssa
 
 # Row P1: the current sources, with the replica's source as two halves of four fingers at the ends
 # so that its centroid stays on the centre line. LVS merges the halves.
 row pfet_01v8_lvt $y_p1 4 5 [list \
-    xsrcp 8 2 16 -37.39 [alternate 16 vdda foldp] vbp \
-    xsrcn 8 2 16   0.10 [alternate 16 vdda foldn] vbp \
-    xrep_src1 8 2 4 -47.40 [alternate 4 vdda rfold] vbp \
-    xrep_src2 8 2 4  37.59 [alternate 4 vdda rfold] vbp \
+    xsrcp 18 2 16 -37.39 [alternate 16 vdda foldp] vbp \
+    xsrcn 18 2 16   0.10 [alternate 16 vdda foldn] vbp \
+    xrep_src1 18 2 4 -47.40 [alternate 4 vdda rfold] vbp \
+    xrep_src2 18 2 4  37.59 [alternate 4 vdda rfold] vbp \
 ]
 
 # Poly resistors along the bottom, laid on their side. The reference resistor's nr end and the
@@ -389,14 +400,14 @@ trunk vbn 27.485 {0:vbn 4:vbn}
 trunk vbp -29.5 {1:vbp 4:vbp}
 trunk vbp 26.0 {3:vbp 4:vbp}
 trunk vbpc -28.6 {1:vbpc 3:vbpc}
-trunk vbpc 38.595 {3:vbpc 4:vbpc}
+trunk vbpc 40.945 {3:vbpc 4:vbpc}
 trunk vbnc -41.57 {0:vbnc 1:vbnc 2:vbnc}
 trunk vbnc 28.3 {2:vbnc 4:vbnc}
 trunk det 24.115 {1:det 2:det 3:det}
 trunk det 32.715 {3:det 4:det}
 trunk okb 25.245 {2:okb 3:okb}
-trunk okb 39.745 {3:okb 3:okb#g 4:okb}
-trunk bias_ok 41.275 {3:bias_ok 4:bias_ok}
+trunk okb 42.125 {3:okb 3:okb#g 4:okb}
+trunk bias_ok 43.655 {3:bias_ok 4:bias_ok}
 trunk st -36.11 {0:st 1:st}
 trunk st -27.6 {1:st 4:st}
 trunk rfold 21.465 {1:rfold 4:rfold 5:rfold}
