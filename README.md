@@ -20,28 +20,31 @@ A 5-bit SAR first stage samples the input on its capacitor array and resolves fi
 
 ## Results
 
-resamp (the residue amplifier with its bias and CMFB) and comp2 are drawn, and every bench that contains them simulates their extracted netlists; the other blocks are schematics with estimated wire loads. The sequencer runs in d_cosim with a 2.5 ns output budget, and is routed on sky130hd by the stock OpenROAD flow. SNDR, DNL and INL come from the Python error model, whose parameters are simulated from the same blocks at each corner and mismatch sample. Each figure below comes from the clean-clone CI run of commit 7d7d31c (later commits change documents and the CI script's time line only) and names its run: bench, corners, mismatch samples and netlist ("extracted" means resamp and comp2 extracted, the rest schematic).
+resamp (the residue amplifier with its bias and CMFB) and comp2 are drawn, and every bench that contains them simulates their extracted netlists; the other blocks are schematics with estimated wire loads. The sequencer runs in d_cosim with a 2.5 ns output budget, and is routed on sky130hd by the stock OpenROAD flow. SNDR, DNL and INL come from the Python error model, whose parameters are simulated from the same blocks at each corner and mismatch sample. Each figure below comes from the clean-clone CI run of commit 9f7cc1f (later commits change documents, plots and the pending list only) and names its run: bench, corners, mismatch samples and netlist ("extracted" means resamp and comp2 extracted, the rest schematic).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Staircase error, codes 64 to 960 | 0 LSB at every level | ±1 LSB | `staircase`, tt, extracted |
 | Staircase error at the other corners | +1 LSB (ss_cold), -1 LSB (ff_hot), worst level | ±4 LSB | `staircase`, ss_cold and ff_hot, extracted |
-| Analog supply power at 5 MS/s | 0.905 mW | ≤ 3 mW | `staircase`, tt, extracted |
+| Analog supply power at 5 MS/s | 0.735 mW | ≤ 3 mW | `staircase`, tt, extracted |
 | Offset after calibration | -0.5 to +0.5 LSB | ±2 LSB | `offset`, tt, ss_cold and ff_hot, 5 mismatch samples each, extracted |
-| Offset before calibration (printed only) | +0.5 to +3.5 LSB | none | same runs |
-| Residue amplifier phase margin | 85.3 / 90.5 / 82.0 deg | ≥ 55 deg | `loop`, tt / ss_cold / ff_hot, extracted |
-| Common-mode loop phase margin | 83.8 / 89.8 / 82.4 deg | ≥ 45 deg | `loop`, tt / ss_cold / ff_hot, extracted |
-| Residue settling error | 2.0e-6 / 3.3e-4 / 7.5e-7 FS2 | ≤ 1/256 FS2 | `settle`, tt / ss_cold / ff_hot, extracted |
-| Residue amplifier output common mode | 2.1 / 0.9 / 2.5 mV | ≤ 20 mV | `settle`, tt / ss_cold / ff_hot, extracted |
-| Bias start-up time | 1.11 / 1.26 / 1.07 us | ≤ 5 us | `startup`, tt / ss_cold / ff_hot, extracted |
-| Residue amplifier DC gain over ±0.2 V | 67.5 / 66.3 / 67.0 dB | ≥ 66 dB | `signoff/resamp.toml`, extracted resamp |
+| Offset before calibration (printed only) | -1.5 to +0.5 LSB | none | same runs |
+| Residue amplifier phase margin | 80.9 / 87.0 / 75.9 deg | ≥ 55 deg | `loop`, tt / ss_cold / ff_hot, extracted |
+| Common-mode loop phase margin | 85.1 / 89.9 / 83.9 deg | ≥ 45 deg | `loop`, tt / ss_cold / ff_hot, extracted |
+| Residue settling error | 1.5e-6 / 3.0e-4 / 1.3e-6 FS2 | ≤ 1/256 FS2 | `settle`, tt / ss_cold / ff_hot, extracted |
+| Residue amplifier output common mode | 2.1 / 0.7 / 2.8 mV | ≤ 20 mV | `settle`, tt / ss_cold / ff_hot, extracted |
+| Bias start-up time | 1.33 / 1.71 / 1.15 us | ≤ 5 us | `startup`, tt / ss_cold / ff_hot, extracted |
+| Residue amplifier DC gain over ±0.2 V | 69.7 / 66.8 / 71.3 dB | ≥ 66 dB | `signoff/resamp.toml`, extracted resamp |
+| Residue amplifier DC gain over ±0.2 V at 1.62 V, 85 C | 67.3 / 67.8 / 65.4 dB (tt / ss / ff) | 66 dB, target of the Motnull architecture | `signoff sim signoff/resamp.toml gain --at vdd=1.62 --at temp=85`, extracted resamp |
 | comp2 decision time at 0.5 mV | 0.75 / 1.22 ns / not met at ff_hot | ≤ 3 ns | `signoff/comp2.toml`, extracted comp2 |
-| Bootstrapped switch, highest voltage across two terminals | 1.832 / 1.885 / 2.004 V (not met at ff_hot) | ≤ 1.98 V | `stress`, tt / ss_cold / ff_hot, schematic |
+| Bootstrapped switch, highest voltage across two terminals | 1.832 / 1.886 / 2.004 V (not met at ff_hot) | ≤ 1.98 V | `stress`, tt / ss_cold / ff_hot, schematic |
 | Bootstrapped switch, largest junction forward bias | 0.192 / 0.180 / 0.216 V | ≤ 0.3 V | same runs |
-| comp1 residual after the trim search | 0.74 / 1.08 (not met) / 0.69 steps | ≤ 1 step | `trim`, tt / ss_cold / ff_hot, 5 mismatch samples a corner, extracted |
-| comp1 offset sigma over half the trim range | 0.149 / 0.162 / 0.150 | ≤ 0.25 (range ≥ 4 sigma) | `trim`, tt / ss_cold / ff_hot, 8 mismatch samples a corner, extracted |
-| SNDR, 2.4 MHz at -1 dBFS | 60.49 / 60.53 / 60.21 dB | ≥ 56 dB (stretch 58) | `model`, tt / ss_cold / ff_hot, extracted parameters |
-| DNL | -0.21 to +0.02 / -0.23 to +0.01 / -0.18 to +0.01 LSB | ±0.75 LSB | `model`, tt / ss_cold / ff_hot, 10 mismatch samples a corner, extracted parameters |
+| comp1 residual after the trim search | 0.92 / 0.69 / 1.41 (not met) steps | ≤ 1 step | `trim`, tt / ss_cold / ff_hot, 5 mismatch samples a corner, extracted |
+| comp1 offset sigma over half the trim range | 0.117 / 0.120 / 0.117 | ≤ 0.25 (range ≥ 4 sigma) | `trim`, tt / ss_cold / ff_hot, 8 mismatch samples a corner, extracted |
+| SNDR, 2.4 MHz at -1 dBFS | 60.51 / 60.56 / 60.26 dB | ≥ 56 dB (stretch 58) | `model`, tt / ss_cold / ff_hot, extracted parameters |
+| SNDR at 1.62 V, 85 C | 60.37 / 60.40 / 60.33 dB (tt / ss / ff) | ≥ 56 dB | `model`, each corner's process at VDDA = VDDD = 1.62 V and 85 C, extracted parameters |
+| DNL | -0.20 to +0.07 / -0.23 to +0.03 / -0.20 to +0.07 LSB | ±0.75 LSB | `model`, tt / ss_cold / ff_hot, 10 mismatch samples a corner, extracted parameters |
+| DNL at 1.62 V, 85 C | -0.21 to +0.05 / -0.21 to +0.05 / -0.24 to +0.04 LSB (tt / ss / ff) | ±0.75 LSB | `model`, each corner's process at VDDA = VDDD = 1.62 V and 85 C, 10 mismatch samples a corner, extracted parameters |
 | Offset after calibration, model less transistors | -0.75 / -0.75 / -0.75 LSB | ±1 LSB | `agree`, tt / ss_cold / ff_hot, extracted |
 | Routed sequencer, worst setup slack | +0.163 ns (slow), +1.621 ns (fast) | ≥ 0 | `flow`, slow and fast Liberty, 5% derate |
 | Routed sequencer, worst hold slack | +0.638 ns (slow), +0.192 ns (fast) | ≥ 0 | same run |
@@ -50,7 +53,7 @@ resamp (the residue amplifier with its bias and CMFB) and comp2 are drawn, and e
 | Status bus and flag failures | 0 | 0 | `make logic` |
 | Unknown outputs after reset | 0 | 0 | `make reset` |
 
-The figures of every block, the layouts and their areas (resamp 9846 um², comp2 388 um²) are in `doc/datasheet.md`. Crossed corners are recorded in `doc/notes/crossed-corners.md` and the power-up runs in `doc/notes/powerup-runs.md`; both are make targets outside CI (`make crossings`, `make powerup CORNER=ss_cold`). The routed sequencer has 915 standard cells in 24605 um² of core (`make flow`). A whole-converter run takes about 11 to 15 CPU-minutes (`doc/notes/converter-cpu-time.md`) and a model run 3.5 to 4.6. The clean-clone `.ci/run` of commit 7d7d31c took 79 minutes of wall time on 8 cores (4727 s), against the 30 minutes that CI aims at. Its CPU time was not measured: the script's `times` line ran in a pipeline's subshell and printed zero, and an outside poll of the CI shell's counters missed the moment after `make test` returned. The script now takes `times` in its own shell, and its next run prints the figure; until then the item stands in the pending list.
+The figures of every block, the layouts and their areas (resamp 12817 um², comp2 388 um²) are in `doc/datasheet.md`. Crossed corners are recorded in `doc/notes/crossed-corners.md` and the power-up runs in `doc/notes/powerup-runs.md`; both are make targets outside CI (`make crossings`, `make powerup CORNER=ss_cold`). The routed sequencer has 915 standard cells in 24605 um² of core (`make flow`). A whole-converter run takes about 11 to 15 CPU-minutes (`doc/notes/converter-cpu-time.md`) and a model run 4.0 to 5.5. The clean-clone `.ci/run` of commit 9f7cc1f took 7280 s (121 minutes) of wall time on 8 cores and 743 CPU-minutes, against the 30 minutes that CI aims at. Other simulations shared the machine for most of that run, so the wall time alone overstates what CI needs, but the CPU time is three times what two cores give in 120 minutes. The item stands in the pending list.
 
 Rows that are not met yet, and blocks, faults and checks that are not built yet, are listed in `signoff/pending`, which CI prints.
 

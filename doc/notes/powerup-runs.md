@@ -4,11 +4,11 @@
 
 | Figure | ss_cold | ff_hot |
 |---|---|---|
-| BIAS_OK when RST_N rises | 1.8 uV | 0.9 mV |
-| BIAS_OK rises | 1.164 us | 1.065 us |
-| First DVALID | 3.517 us | 3.517 us |
+| BIAS_OK when RST_N rises | -13 uV | 74 uV |
+| BIAS_OK rises | 1.649 us | 1.133 us |
+| First DVALID | 4.118 us | 3.518 us |
 | Four codes after calibration | 320 320 320 320 | 320 320 320 320 |
 | Stored trim code, OFFSET | 31, 0 | 31, 0 |
-| CPU time | 9.8 min | 13.3 min |
+| CPU time | not recorded | not recorded |
 
-At ff_hot the bias reports only 15 ns after RST_N rises, so that run exercises the gating by a single boundary. Both runs were made before the last revisions of the trim DAC, the bootstrapped switch and the resamp layout in this change, and they have not been repeated on the final netlists.
+At ff_hot the bias reports 83 ns after RST_N rises, within the first frame, so that run exercises the gating by a single boundary. At ss_cold it reports 0.6 us after RST_N, and the first DVALID comes three frames later than at ff_hot. Both runs were made on the current netlists (`signoff sim runs/extra.toml powerup --corner ss_cold,ff_hot`).

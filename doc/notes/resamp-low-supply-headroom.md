@@ -12,10 +12,10 @@ The PMOS cascode gate came from a weak diode (W 1.3 um, L 2 um) fed by one NMOS 
 
 - Both cascode gates come from stacks that copy the devices they bias: a triode copy of the source (or sink) under a diode copy of the cascode. The triode drop follows the source's overdrive, so the folded node sits 0.10 to 0.17 V above the source's saturation voltage at every corner, and the rest of the supply goes to the cascode.
 - The PMOS units are three times as wide (W 24 um, L 2 um), so the sources saturate at 0.25 V at ff, 1.62 V and 85 C.
-- The sources are 12 units instead of 16. The output branch carries 40 uA at tt instead of 80 uA, which halves the cascodes' current and doubles their output resistance. The cascodes are twice as wide (W 320 um, L 1.5 um) and saturate at 0.13 V there. The tail is unchanged, so gm and GBW are unchanged.
+- The sources are 12 units instead of 16. The output branch carries 40 uA at tt instead of 80 uA, which halves the cascodes' current and doubles their output resistance. The cascodes are twice as wide (W 320 um, L 1.5 um) and saturate at 0.13 V there. The tail is unchanged, so the input pair's gm is too, and GBW moved by less than 4% (91.8 / 69.1 / 125.3 MHz at tt / ss_cold / ff_hot, loop bench, extracted).
 - The taller cascode row no longer lets the tap lines above and below it reach its middle (latch-up rule LU.3), so four n-tap strips stand between the tall devices.
 
-resamp draws 20% less current (367 uA at tt, schematic). The gain over ±0.2 V is 69.7 / 66.8 / 71.3 dB at tt / ss_cold / ff_hot and 67.3 / 67.8 / 65.4 dB at the same processes with 1.62 V and 85 C (resamp gain bench, extracted).
+resamp draws 20% less current (367 uA at tt, schematic). In the CI run of this change the model gave DNL -0.24 to +0.05 LSB and SNDR 60.33 to 60.40 dB at 1.62 V and 85 C for the three processes (10 mismatch samples each for DNL), and the loop bench gave 65.8 dB at ff, 1.62 V, 85 C (crossed-corner run outside CI), still 0.2 dB short of the architecture's 66 dB target, which stays in the pending list. The gain over ±0.2 V is 69.7 / 66.8 / 71.3 dB at tt / ss_cold / ff_hot and 67.3 / 67.8 / 65.4 dB at the same processes with 1.62 V and 85 C (resamp gain bench, extracted).
 
 ## What was tried
 
