@@ -40,3 +40,7 @@ The whole `.ci/run` on a clean clone took about 30 and 40 minutes in two runs on
 | `powerup` at ff_hot, pulse clock | 4.8 us | 13.3 min (`make powerup`) |
 
 The clean-clone `.ci/run` of commit 2bfbd9e took 57.8 minutes of wall time and 309 CPU-minutes on 8 cores, of which 49.5 minutes were the converter configuration's spec check; crossed-corner runs of up to four processes shared the machine for most of it. The trim rows at every corner, added after that run, cost about 16 more trim runs of about 1.5 CPU-minutes each.
+
+## Residue amplifier with replica cascode bias
+
+The clean-clone `.ci/run` of commit 9f7cc1f, with an empty HOME, printed 7280 s of wall time and 739 minutes of user and 4 minutes of system CPU time on 8 cores; 6540 s of the wall time were the converter configuration's spec check. Crossed-corner and power-up runs used two of the cores for most of that time, so the wall time is longer than CI alone would take. The model bench's 66 runs took 306 CPU-minutes, 142 of them for the two rows at 1.62 V and 85 C, which this revision added.
