@@ -44,3 +44,5 @@ The clean-clone `.ci/run` of commit 2bfbd9e took 57.8 minutes of wall time and 3
 ## Residue amplifier with replica cascode bias
 
 The clean-clone `.ci/run` of commit 9f7cc1f, with an empty HOME, printed 7280 s of wall time and 739 minutes of user and 4 minutes of system CPU time on 8 cores; 6540 s of the wall time were the converter configuration's spec check. Crossed-corner and power-up runs used two of the cores for most of that time, so the wall time is longer than CI alone would take. The model bench's 66 runs took 306 CPU-minutes, 142 of them for the two rows at 1.62 V and 85 C, which this revision added.
+
+A second clean-clone `.ci/run`, of commit 1611858 (whose changes since 9f7cc1f are documents only), ran alone on the machine with an empty HOME and exited 0. It printed 5909 s of wall time and 697 minutes of user and 3 minutes of system CPU time on 8 cores.
