@@ -151,8 +151,8 @@ covers it.
        +24.3 mV over three mismatch samples of ``settle`` at ss_cold).
      - medium
      - Replica at half of a half circuit with the OTA's finger widths, sense capacitors 0.3 pF.
-     - row ``amp_output_cm`` on ``settle`` at every corner; ``offset`` prints the converter's
-       own ``out_cm_mv`` under mismatch
+     - row ``amp_output_cm`` on ``settle`` at every corner without mismatch; ``offset`` prints
+       the converter's own ``out_cm_mv`` under mismatch; pending ``output_cm_mismatch``
    * - L4
      - The loop bench held the CMFB node with a behavioural source and tied the top plates to
        the outputs, and GBW used the feedback factor at 1 kHz, 6 to 13% high.
@@ -199,11 +199,6 @@ covers it.
      - One include, ``benches/levels.inc``, for supplies, references and VCM; documents cite
        the Motnull architecture by title.
      - every deck includes it
-   * - L11
-     - At ff, 1.62 V, 85 C the PMOS cascodes were in triode: OTA gain 41 dB, DNL -1 LSB.
-     - high
-     - Replica cascode bias stacks, wider PMOS, 40 uA output branch.
-     - ``dnl_low_supply_hot``, ``sndr_low_supply_hot``
 
 Review of the routed sequencer
 ------------------------------
@@ -233,3 +228,23 @@ with its fix.
        is registered a cycle early. Stage 2 keeps 2.5 ns to settle; the staircase at ss_cold
        read the same codes with 2.5 and 3.0 ns as with 1.5 ns.
      - ``flow`` bench (slack at both corners), every whole-converter deck at 2.5 ns
+
+Check of the finished converter at 1.62 V and 85 C
+--------------------------------------------------
+
+Found by running the finished converter at ff, 1.62 V, 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L11
+     - PMOS cascodes in triode: OTA gain 41 dB, DNL -1 LSB.
+     - high
+     - Replica cascode bias, wider PMOS.
+     - ``dnl_low_supply_hot``, ``sndr_low_supply_hot``

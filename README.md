@@ -32,7 +32,7 @@ resamp (the residue amplifier with its bias and CMFB) and comp2 are drawn, and e
 | Residue amplifier phase margin | 80.9 / 87.0 / 75.9 deg | ≥ 55 deg | `loop`, tt / ss_cold / ff_hot, extracted |
 | Common-mode loop phase margin | 85.1 / 89.9 / 83.9 deg | ≥ 45 deg | `loop`, tt / ss_cold / ff_hot, extracted |
 | Residue settling error | 1.5e-6 / 3.0e-4 / 1.3e-6 FS2 | ≤ 1/256 FS2 | `settle`, tt / ss_cold / ff_hot, extracted |
-| Residue amplifier output common mode | 2.1 / 0.7 / 2.8 mV | ≤ 20 mV | `settle`, tt / ss_cold / ff_hot, extracted |
+| Residue amplifier output common mode | 2.1 / 0.7 / 2.8 mV | ≤ 20 mV | `settle`, tt / ss_cold / ff_hot, no mismatch, extracted |
 | Bias start-up time | 1.33 / 1.71 / 1.15 us | ≤ 5 us | `startup`, tt / ss_cold / ff_hot, extracted |
 | Residue amplifier DC gain over ±0.2 V | 69.7 / 66.8 / 71.3 dB | ≥ 66 dB | `signoff/resamp.toml`, extracted resamp |
 | Residue amplifier DC gain over ±0.2 V at 1.62 V, 85 C | 67.3 / 67.8 / 65.4 dB (tt / ss / ff) | 66 dB, target of the Motnull architecture | `signoff sim signoff/resamp.toml gain --at vdd=1.62 --at temp=85`, extracted resamp |

@@ -45,11 +45,11 @@ CAL_START acts on its rising edge, so a level held high calibrates once. If BIAS
 | Offset after calibration | tt, ss_cold, ff_hot, 5 mismatch samples each | -0.5 to +0.5 LSB (codes 511 and 512) | ±2 LSB | extracted, `offset` |
 | Offset before calibration | same runs | -1.5 to +0.5 LSB | printed only | extracted, `offset` |
 | Stored trim codes | same runs | 21 to 38 | 0 and 63 flag a part | extracted, `offset` |
-| Output common mode at the end of amplify, converter | same runs | -7.2 to +10.3 mV | 20 mV, budget | extracted, `offset` |
+| Output common mode at the end of amplify, converter | same runs | -7.2 to +10.3 mV | 20 mV budget, not judged with mismatch (open in the pending list) | extracted, `offset` |
 | Residue amplifier loop phase margin | tt / ss_cold / ff_hot | 80.9 / 87.0 / 75.9 deg | ≥ 55 deg | extracted, `loop` |
 | Common-mode loop phase margin | tt / ss_cold / ff_hot | 85.1 / 89.9 / 83.9 deg | ≥ 45 deg | extracted, `loop` |
 | Residue settling error at the end of amplify | tt / ss_cold / ff_hot | 1.5e-6 / 3.0e-4 / 1.3e-6 FS2 | ≤ 1/256 FS2 | extracted, `settle` |
-| Output common mode at the end of amplify | tt / ss_cold / ff_hot | 2.1 / 0.7 / 2.8 mV | ≤ 20 mV | extracted, `settle` |
+| Output common mode at the end of amplify | tt / ss_cold / ff_hot, no mismatch | 2.1 / 0.7 / 2.8 mV | ≤ 20 mV | extracted, `settle` |
 | Bias start-up after a 1 us supply ramp | tt / ss_cold / ff_hot | 1.33 / 1.71 / 1.15 us | ≤ 5 us | extracted, `startup` |
 | comp1 residual after the trim search, worst of 5 samples | tt / ss_cold / ff_hot | 0.92 / 0.69 / 1.41 steps (open at ff_hot) | ≤ 1 step | extracted, `trim` |
 | comp1 offset sigma over half the trim range, 8 samples | tt / ss_cold / ff_hot | 0.117 / 0.120 / 0.117 | ≤ 0.25 | same runs |
@@ -124,8 +124,8 @@ A model run took 242 to 329 CPU-seconds in the CI run, almost all of it in ngspi
 | resamp | same, at 1.62 V and 85 C with the corner's process | 67.3 dB | 67.8 dB | 65.4 dB | `signoff sim signoff/resamp.toml gain --at vdd=1.62 --at temp=85`, extracted |
 | resamp | current with bias | 367 uA | 242 uA | 534 uA | `startup`, extracted |
 | resamp | GBW (feedback factor at crossover) | 91.8 MHz | 69.1 MHz | 125.3 MHz | `loop`, extracted |
-| resamp | output common mode at the end of amplify | 2.1 mV | 0.7 mV | 2.8 mV | `settle`, extracted |
-| resamp | output common mode, 3 mismatch samples | not run | 3.5, 1.9, 17.9 mV | not run | `settle` with three samples at ss_cold (a configuration outside CI), extracted |
+| resamp | output common mode at the end of amplify, no mismatch (judged by `amp_output_cm`) | 2.1 mV | 0.7 mV | 2.8 mV | `settle`, extracted |
+| resamp | output common mode, 3 mismatch samples (no row judges these; the 20 mV budget is not shown over mismatch and stays open in the pending list) | not run | 3.5, 1.9, 17.9 mV | not run | `settle` with three samples at ss_cold (a configuration outside CI), extracted |
 | comp1 | input noise, estimate from .noise | 0.61 mV rms | 0.51 mV rms | 0.67 mV rms | `blk_comp1`, schematic |
 | comp1 | trim range referred to the input | ±58.0 mV | ±65.9 mV | ±56.3 mV | `blk_comp1`, schematic |
 | comp1 | trim step referred to the input | 1.84 mV | 2.09 mV | 1.79 mV | `blk_comp1`, schematic |

@@ -6,29 +6,29 @@ resamp is drawn by `layout/resamp.tcl`, which places the kit's Magic device gene
 
 ## Floorplan
 
-The block is 99.0 um wide and 99.5 um tall (9847 um²). From the bottom up:
+The block is 99.0 um wide and 129.3 um tall (12817 um²). From the bottom up:
 
 | Row or channel | Contents |
 |---|---|
 | resistors | `xrref` and `xrok`, laid on their side |
 | substrate rail | p-tap strip, vssa |
 | channel 0 | gate tracks of row A (`vbn`, `st`, `vbnc`, `vcm`) |
-| row A | tail (16 fingers, centre), replica tail and input (4 fingers each) right of the tail, reference NMOS, start-up, cascode-bias NMOS, detector NMOS |
+| row A | tail (16 fingers, centre), replica tail and input (4 fingers each) right of the tail, reference NMOS, start-up, cascode-bias NMOS `xcb_n1`, the NMOS cascode-bias stack (`xcb_nd` and `xcb_nc`) at the left end, detector NMOS |
 | channel 1 | row A's drains and sources, then the switch gates, a vssa shield, `inp`, `inn` and a second shield |
 | row B | input pair with a dummy at each end, input switches at both ends, their PMOS halves in two small n-wells |
 | channel 2 | `foldp`, `foldn`, `tail`, then the switch nets, a p-tap line, then the gate tracks of row C |
 | row C | NMOS cascodes and sinks mirrored about the centre, output switches, the CMFB preset switch, replica sink and cascode (4 fingers each), detector inverters, and the two sense capacitors at the ends |
 | channel 3 | row C's drains and sources (`sinkn`/`sinkp`, `outn`/`outp` first), an n-tap line, then the gate tracks of row P2 |
-| row P2 | PMOS cascodes mirrored about the centre, start-up pull-up, CMFB and output switch PMOS, replica cascode (4 fingers), reference mirror, cascode bias, detector PMOS |
+| row P2 | PMOS cascodes (8 fingers of 40/1.5 um each) mirrored about the centre, n-tap strips between the tall devices at x = -16.17, 0, 16.17 and 32.35 um, start-up pull-up, CMFB and output switch PMOS, replica cascode (4 fingers), reference mirror, cascode-bias PMOS `xcb_p2`, the PMOS cascode-bias stack (`xcb_pb` and `xcb_pa`) at the right end, detector PMOS |
 | channel 4 | row P2's drains and sources, an n-tap line, `vbp` |
-| row P1 | current sources `xsrcp` and `xsrcn` (16 fingers each), with four replica source fingers at each end |
+| row P1 | current sources `xsrcp` and `xsrcn` (16 fingers of 18/2 um each), with four replica source fingers at each end |
 | channel 5 | `foldp`/`foldn`, vdda, `rfold`, and the n-tap rail |
 
 Every device terminal leaves its row on a vertical metal1 stub. Drains and sources go up to metal2 tracks in the channel above and gates go down to the channel below, so the stubs of the two rows that share a channel never meet. Vertical metal3 trunks join a net's tracks across channels. A track written `outn`/`outp` carries `outn` on the left half and `outp` on the right. The script stops the build if two trunks of different nets would come closer than metal3 spacing.
 
 The P path (`inp`, `foldp`, `outn`, `sinkn`) is on the left and the N path on the right. The OTA devices, the input and output switches and the trunks of the two paths are mirror images about the vertical centre line, and the sense capacitors sit at mirrored places in one orientation. The bias, start-up, detector and CMFB switch devices fill the ends of the rows without symmetry.
 
-Substrate and wells are tied inside the block by the rail and edge strips and by diffusion and li lines across channels 2, 3 and 4. The lines carry no metal1, so the stubs cross them. Without them Magic's latch-up rules (every diffusion within 15 um of a tap of the other type) failed in the middle of rows C and P2.
+Substrate and wells are tied inside the block by the rail and edge strips, by diffusion and li lines across channels 2, 3 and 4, and by the n-tap strips of row P2, whose 40 um fingers are too tall for the lines above and below to reach their middle. The lines and strips carry no metal1, so the stubs cross the lines. Without them Magic's latch-up rules (every diffusion within 15 um of a tap of the other type) fail in the middle of rows C and P2.
 
 ## CMFB replica
 
@@ -36,8 +36,8 @@ The replica branch sets `cmref`, the level to which the sense node `cmc` is pres
 
 | Replica device | Fingers | Placed |
 |---|---|---|
-| `xrep_src` | 8 of 8/2 um | row P1, four at each end of the `xsrcp`/`xsrcn` row, so its centroid is on the centre line like that of the sources |
-| `xrep_pcas` | 4 of 20/1.5 um | row P2, right of `xpcasp` behind the output switch |
+| `xrep_src` | 8 of 18/2 um | row P1, four at each end of the `xsrcp`/`xsrcn` row, so its centroid is on the centre line like that of the sources |
+| `xrep_pcas` | 4 of 40/1.5 um | row P2, right of `xpcasp` behind the output switch |
 | `xrep_sink` | 4 of 5/1 um | row C, left of `xsinkn` behind the output and preset switches |
 | `xrep_ncas` | 4 of 5/1 um | row C, next to `xrep_sink` |
 | `xrep_tail` | 4 of 10/2 um | row A, directly right of `xtail` |
@@ -61,43 +61,43 @@ Every port is labelled on a metal2 track in the top cell. The inner nets `cmc`, 
 
 ## Results
 
+Unless the run column says otherwise, the figures come from the clean-clone CI run of commit 9f7cc1f (`.ci/run`, which runs `signoff run` on the resamp and converter configurations), with the extracted resamp and no mismatch. DRC, LVS and area come from `signoff run signoff/resamp.toml --only drawn` on a later commit whose layout script and schematic are those of 9f7cc1f.
+
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| Magic full DRC and KLayout DRC | clean | | | `signoff run signoff/resamp.toml` |
-| LVS | match, 67 devices, 14 ports | | | same run |
-| Area | 9847 um² | | | same run |
-| DC gain, smaller half of +-0.2 V (row `dc_gain`, at least 66 dB) | 67.53 dB | 66.27 dB | 67.04 dB | `gain`, extracted, no mismatch |
-| DC gain, whole +-0.2 V swing | 67.53 dB | 66.27 dB | 67.04 dB | same runs |
-| Output common mode after 1 us of amplify | +2.1 mV | +0.9 mV | +2.5 mV | same runs |
-| Phase margin, differential (`pm_deg`) | 85.3° | 90.5° | 82.0° | `loop` of the converter's configuration |
-| Phase margin, common mode (`cm_pm_deg`) | 83.8° | 89.8° | 82.4° | same runs |
-| Gain-bandwidth (`gbw_mhz`) | 93.3 MHz | 71.7 MHz | 126.4 MHz | same runs |
-| Settling error at the end of amplify (`error_fs2`) | 2.0e-6 FS2 | 3.3e-4 FS2 | 5.0e-7 FS2 | `settle` of the converter's configuration |
-| Output common mode at the end of amplify (`cm_error_mv`) | 2.1 mV | 0.9 mV | 2.5 mV | same runs |
-| Bias start-up, 90% of the design current (`time_us`) | 1.11 us | 1.26 us | 1.07 us | `startup` of the converter's configuration |
-| Supply current after start-up (`current_ua`) | 461 uA | 309 uA | 664 uA | same runs |
+| Magic full DRC and KLayout DRC | clean | | | `signoff run signoff/resamp.toml --only drawn` |
+| LVS | match, 69 devices, 14 ports | | | same run |
+| Area | 12817 um² | | | same run |
+| DC gain, smaller half of +-0.2 V (row `dc_gain`, at least 66 dB) | 69.7 dB | 66.8 dB | 71.3 dB | `gain` of the resamp configuration |
+| DC gain as above, at 1.62 V and 85 C with the corner's process | 67.3 dB | 67.8 dB | 65.4 dB | `signoff sim signoff/resamp.toml gain --at vdd=1.62 --at temp=85`, outside CI |
+| Phase margin, differential (`pm_deg`) | 80.9° | 87.0° | 75.9° | `loop` of the converter's configuration |
+| Phase margin, common mode (`cm_pm_deg`) | 85.1° | 89.9° | 83.9° | same runs |
+| Gain-bandwidth (`gbw_mhz`) | 91.8 MHz | 69.1 MHz | 125.3 MHz | same runs |
+| Settling error at the end of amplify (`error_fs2`) | 1.5e-6 FS2 | 3.0e-4 FS2 | 1.3e-6 FS2 | `settle` of the converter's configuration |
+| Output common mode at the end of amplify (`cm_error_mv`) | 2.1 mV | 0.7 mV | 2.8 mV | same runs |
+| Bias start-up, 90% of the design current (`time_us`) | 1.33 us | 1.71 us | 1.15 us | `startup` of the converter's configuration |
+| Supply current after start-up (`current_ua`) | 367 uA | 242 uA | 534 uA | same runs |
 
-The `gain` bench (`benches/resamp_gain.sp`) runs the amplify phase with resamp, the stage-1 array (Cf in feedback, groups at mid) and cdac2's bottom plates on the outputs, all driven through the converter's switch drivers. Group 4 of stage 1 leaves a residue of +51 mV, 0 or -51 mV, which the loop amplifies to +0.2 V, 0 or -0.2 V. The gain is the change of the output over the change of the OTA's own input (`inp` - `inn` behind the amplify switches) between the middle run and each end, taken 1 us into amplify. The row takes the smaller of the two halves, because that is the gain error at the end of the swing. On the schematic with the eighth-size replica the same bench gave 67.52 dB at tt. It was not rerun on the present schematic.
+The `gain` bench (`benches/resamp_gain.sp`) runs the amplify phase with resamp, the stage-1 array (Cf in feedback, groups at mid) and cdac2's bottom plates on the outputs, all driven through the converter's switch drivers. Group 4 of stage 1 leaves a residue of +51 mV, 0 or -51 mV, which the loop amplifies to +0.2 V, 0 or -0.2 V. The gain is the change of the output over the change of the OTA's own input (`inp` - `inn` behind the amplify switches) between the middle run and each end, taken 1 us into amplify. The row takes the smaller of the two halves, because that is the gain error at the end of the swing.
 
-The `loop`, `settle` and `startup` runs simulate the extracted resamp (and in the first two the extracted comp2) with the other blocks as schematics, with no mismatch. The settling limit is FS2/256 (3.9e-3 FS2), and the design target of FS2/1024 is met at ss_cold too. Against the drawing with the eighth-size replica and 0.2 pF sense capacitors, the larger capacitors load the outputs a little more, so the gain-bandwidth fell by about 4% (97.2 to 93.3 MHz at tt). The settling error at ss_cold is still lower than before (3.3e-4 against 5.2e-4 FS2). The common-mode loop is faster (31 against 26 MHz of unity-gain frequency at tt) and keeps more than 80° of phase margin. The replica adds about 60 uA to the supply current.
+The `loop`, `settle` and `startup` runs simulate the extracted resamp (and in the first two the extracted comp2) with the other blocks as schematics. The settling limit is FS2/256 (3.9e-3 FS2), and the design target of FS2/1024 is met at ss_cold too. The gain-bandwidth at ss_cold stays below the 75 MHz design target of the Motnull architecture, while phase margin and settling keep wide margins there. Every other bench of the converter's configuration, the whole-converter and model benches included, also simulates the extracted resamp.
 
 ## Output common mode with mismatch
 
-The output common mode at the end of amplify follows the mismatch between the replica and the OTA, so it was checked with mismatch on the extracted block. A scratch configuration that includes the converter's and adds a row on `settle.cm_error_mv` with three samples at ss_cold ran the `settle` bench with the extracted resamp and comp2:
+The output common mode at the end of amplify follows the mismatch between the CMFB replica and the OTA (note "resamp: output common mode follows the CMFB replica's mismatch"), and the row `amp_output_cm` judges its 20 mV budget only without mismatch. The table gives the case without mismatch and the two sets of mismatch samples, all with the extracted resamp:
 
-| Run (settle, ss_cold, extracted resamp) | `cm_error_mv` | `error_fs2` |
+| Run | Samples | `cm_error_mv` or `out_cm_mv` |
 |---|---|---|
-| no mismatch | 0.88 mV | 3.3e-4 FS2 |
-| sample 1 | 4.81 mV | 3.2e-4 FS2 |
-| sample 2 | 12.93 mV | 4.4e-4 FS2 |
-| sample 3 | 4.89 mV | 3.1e-4 FS2 |
+| `settle`, ss_cold, no mismatch (CI run of 9f7cc1f) | 1 | 0.7 mV |
+| `settle`, ss_cold, a scratch configuration outside CI that adds a row on `settle.cm_error_mv` with three samples (netlist of 9f7cc1f) | 3 | 3.5, 1.9 and 17.9 mV |
+| `offset`, the converter's own output common mode at the last offset frame (CI run of 9f7cc1f) | 5 at each of tt, ss_cold and ff_hot | -7.2 to +10.3 mV |
 
-All three stay inside the 20 mV budget of the row `amp_output_cm`, where the eighth-size replica had read 11.6, 21.9 and 24.3 mV. Note that the extracted netlist has one mismatch draw per finger while the schematic has one per device, so the samples are not the same draws as those of the schematic runs. Three samples show the spread only roughly. Not run yet on the extracted block: the whole-converter benches, and mismatch at tt and ff_hot.
+The largest, 17.9 mV, lies 2.1 mV inside the budget. Eighteen samples do not show that the budget holds over mismatch, so the pending list keeps `output_cm_mismatch` open. The settle bench with mismatch has not been run at tt or ff_hot. The extracted netlist draws mismatch once per finger and the schematic once per device, so extracted and schematic samples are different draws.
 
 ## Failures met while drawing
 
 The sinks first stood 0.2 um from the NMOS cascodes, because the width of an 8-finger device was added up wrongly by hand. Magic and KLayout both reported diffusion spacing, and the sinks and the devices beside them were moved out.
 
-The first extraction put 4.7 fF between `cmc` and `rst`, whose tracks ran side by side across channel 2. When `rst` falls at the start of amplify it pulls charge out of the floating sense node, and the CMFB then moved the output common mode up by 22 mV (against 2 mV on the schematic) and the gain down by 0.5 dB. `cmc` now runs between the `vbnc` and `cmref` tracks, the coupling is 0.33 fF, and the common mode is 3.1 mV at tt.
+The first extraction put 4.7 fF between `cmc` and `rst`, whose tracks ran side by side across channel 2. When `rst` falls at the start of amplify it pulls charge out of the floating sense node, and the CMFB then moved the output common mode up by 22 mV (against 2 mV on the schematic) and the gain down by 0.5 dB. `cmc` now runs between the `vbnc` and `cmref` tracks, and the coupling is 0.33 fF.
 
 The sense capacitors' bottom plates need 1.2 um to any other metal3, and the top plates 1.34 um. The via stack that brings each top plate to its output track was first placed 0.9 um above the capacitor, so channel 3 now starts 1.5 um above row C.

@@ -1,11 +1,27 @@
 # resamp: output common mode follows the CMFB replica's mismatch
 
-The settle bench without mismatch put the output common mode at the end of amplify 1.6 to 4.8 mV from VCM at every corner, well inside the 20 mV budget. The converter's offset deck told another story: at ss_cold its two mismatch samples read +58 and -14 mV (offset deck, ss_cold, 2 samples, extracted resamp with the eighth-size replica). A scratch configuration gave the settle bench three mismatch samples at ss_cold, and they read -11.6, +21.9 and +24.3 mV against 1.6 mV without mismatch.
+## Failure
 
-The cause is the reset-type CMFB itself. While `rst` holds the outputs at VCM, the sense node `cmc` is preset to `cmref`, the sink gate voltage of a replica branch. In amplify the sinks then carry what the replica says they need, and any mismatch between replica and OTA must be corrected by the loop with an output common-mode error. A gate error at `cmc` reaches the outputs divided by the sense divider, Cs/(Cs + C_gates), which was about 0.45. The replica was an eighth of a half circuit built from single fingers, and its output branch current is the difference of a source and a tail current, so a few mV of threshold mismatch there gave tens of mV at the outputs. The preset switch's charge injection onto `cmc` was a suspect, but it only accounts for the small error without mismatch.
+With an eighth-size CMFB replica built from single fingers, the output common mode at the end of amplify stood 1.6 to 4.8 mV from VCM without mismatch, but the converter's offset deck read +58 and -14 mV in its two mismatch samples at ss_cold, and three mismatch samples of the settle bench at ss_cold read -11.6, +21.9 and +24.3 mV, against the 20 mV budget of the Motnull architecture.
 
-The replica is now half of a half circuit, each device built from four or eight fingers of the OTA's own widths, and the sense capacitors grew from 0.2 to 0.3 pF. On the schematic the same three settle samples at ss_cold read 7.5, 9.4 and 8.9 mV, and the converter's offset deck (ss_cold, 2 samples, schematic) read -6.8 and +8.8 mV. With the redrawn layout the three settle samples at ss_cold read 4.8, 12.9 and 4.9 mV (extracted resamp, whose fingers draw mismatch one by one, so these are other draws than the schematic's). The replica draws about 60 uA more, and the larger sense capacitors cost about 4% of GBW (93.3 MHz at tt, 71.7 MHz at ss_cold, loop bench, extracted), which leaves ss_cold below the 75 MHz design target of the Motnull architecture; phase margin and settling keep wide margins (90.5 deg, 3.3e-4 FS2 at ss_cold).
+## Cause
 
-The settle bench's figure `cm_error_mv` is judged by the row `amp_output_cm` (at most 20 mV, every corner), and the offset deck prints the converter's own output common mode at F18 of the last offset frame as `out_cm_mv`.
+The cause is the reset-type CMFB itself. While `rst` holds the outputs at VCM, the sense node `cmc` is preset to `cmref`, the sink gate voltage of a replica branch. In amplify the sinks then carry what the replica says they need, and any mismatch between replica and OTA must be corrected by the loop with an output common-mode error. A gate error at `cmc` reaches the outputs divided by the sense divider, Cs/(Cs + C_gates), about 0.45. The replica's output branch current is the difference of a source and a tail current, so a few mV of threshold mismatch in a small replica gave tens of mV at the outputs. The preset switch's charge injection onto `cmc` accounts only for the small error without mismatch.
 
-In the CI run of the offset deck on the redrawn block (15 mismatch samples, extracted resamp and comp2), the converter's own output common mode read 1.7 to 12.9 mV at tt and ff_hot, and 2.5 to 24.6 mV at ss_cold, where sample 2 is the one above the 20 mV budget. That case stays in the pending list.
+## Fix
+
+The replica is half of a half circuit, each device built from four or eight fingers of the OTA's own widths and lengths and placed beside the device it copies (note "resamp layout", section "CMFB replica"), and the sense capacitors are 0.3 pF each.
+
+## Present figures
+
+All with the extracted resamp. The settle bench's figure `cm_error_mv` is judged by the row `amp_output_cm` (at most 20 mV, every corner), which runs without mismatch. The offset deck prints the converter's own output common mode at F18 of the last offset frame as `out_cm_mv`; no row judges it.
+
+| Run | Samples | Output common mode |
+|---|---|---|
+| `settle`, tt / ss_cold / ff_hot, no mismatch (CI run of 9f7cc1f) | 1 each | 2.1 / 0.7 / 2.8 mV |
+| `settle`, ss_cold, a scratch configuration outside CI with three mismatch samples (netlist of 9f7cc1f) | 3 | 3.5, 1.9 and 17.9 mV |
+| `offset`, tt, ss_cold and ff_hot (CI run of 9f7cc1f) | 5 each, 15 in all | -7.2 to +10.3 mV |
+
+The same CI run gives 91.8 MHz of gain-bandwidth at tt and 69.1 MHz at ss_cold, 87.0 deg of phase margin and 3.0e-4 FS2 of settling error at ss_cold (`loop` and `settle`).
+
+The 20 mV budget is judged only without mismatch. With mismatch it rests on the three settle samples at ss_cold and the offset deck's 15 samples, and the largest of these, 17.9 mV, lies 2.1 mV inside it. That does not show the budget over mismatch, so `output_cm_mismatch` stays in the pending list.
