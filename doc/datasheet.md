@@ -45,7 +45,7 @@ CAL_START acts on its rising edge, so a level held high calibrates once. If BIAS
 | Offset after calibration | tt, ss_cold, ff_hot, 5 mismatch samples each | -0.5 to +0.5 LSB (codes 511 and 512) | ±2 LSB | extracted, `offset` |
 | Offset before calibration | same runs | -1.5 to +0.5 LSB | printed only | extracted, `offset` |
 | Stored trim codes | same runs | 21 to 38 | 0 and 63 flag a part | extracted, `offset` |
-| Output common mode at the end of amplify, converter | same runs | -7.2 to +10.3 mV | 20 mV budget, not judged with mismatch (open in the pending list) | extracted, `offset` |
+| Output common mode at the end of amplify, converter | same runs | -7.2 to +10.3 mV | 20 mV budget; no row judges it under mismatch (open in the pending list) | extracted, `offset` |
 | Residue amplifier loop phase margin | tt / ss_cold / ff_hot | 80.9 / 87.0 / 75.9 deg | ≥ 55 deg | extracted, `loop` |
 | Common-mode loop phase margin | tt / ss_cold / ff_hot | 85.1 / 89.9 / 83.9 deg | ≥ 45 deg | extracted, `loop` |
 | Residue settling error at the end of amplify | tt / ss_cold / ff_hot | 1.5e-6 / 3.0e-4 / 1.3e-6 FS2 | ≤ 1/256 FS2 | extracted, `settle` |
