@@ -84,15 +84,7 @@ The `loop`, `settle` and `startup` runs simulate the extracted resamp (and in th
 
 ## Output common mode with mismatch
 
-The output common mode at the end of amplify follows the mismatch between the CMFB replica and the OTA (note "resamp: output common mode follows the CMFB replica's mismatch"), and the row `amp_output_cm` judges its 20 mV budget only without mismatch. The table gives the case without mismatch and the two sets of mismatch samples, all with the extracted resamp:
-
-| Run | Samples | `cm_error_mv` or `out_cm_mv` |
-|---|---|---|
-| `settle`, ss_cold, no mismatch (CI run of 9f7cc1f) | 1 | 0.7 mV |
-| `settle`, ss_cold, a scratch configuration outside CI that adds a row on `settle.cm_error_mv` with three samples (netlist of 9f7cc1f) | 3 | 3.5, 1.9 and 17.9 mV |
-| `offset`, the converter's own output common mode at the last offset frame (CI run of 9f7cc1f) | 5 at each of tt, ss_cold and ff_hot | -7.2 to +10.3 mV |
-
-The largest, 17.9 mV, lies 2.1 mV inside the budget. Eighteen samples do not show that the budget holds over mismatch, so the pending list keeps `output_cm_mismatch` open. The settle bench with mismatch has not been run at tt or ff_hot. The extracted netlist draws mismatch once per finger and the schematic once per device, so extracted and schematic samples are different draws.
+The output common mode at the end of amplify follows the mismatch between the CMFB replica and the OTA, and the row `amp_output_cm` judges its 20 mV budget only without mismatch. The figures with mismatch, and why the budget stays open in the pending list, are in the note "resamp: output common mode follows the CMFB replica's mismatch", section "Present figures".
 
 ## Failures met while drawing
 

@@ -22,6 +22,6 @@ All with the extracted resamp. The settle bench's figure `cm_error_mv` is judged
 | `settle`, ss_cold, a scratch configuration outside CI with three mismatch samples (netlist of 9f7cc1f) | 3 | 3.5, 1.9 and 17.9 mV |
 | `offset`, tt, ss_cold and ff_hot (CI run of 9f7cc1f) | 5 each, 15 in all | -7.2 to +10.3 mV |
 
-The same CI run gives 91.8 MHz of gain-bandwidth at tt and 69.1 MHz at ss_cold, 87.0 deg of phase margin and 3.0e-4 FS2 of settling error at ss_cold (`loop` and `settle`).
+The extracted netlist draws mismatch once per finger and the schematic once per device, so extracted and schematic samples are different draws. The settle bench with mismatch has not been run at tt or ff_hot. The block's gain-bandwidth, phase margin and settling with this replica stand in the note "resamp layout", section "Results".
 
 The 20 mV budget is judged only without mismatch. With mismatch it rests on the three settle samples at ss_cold and the offset deck's 15 samples, and the largest of these, 17.9 mV, lies 2.1 mV inside it. That does not show the budget over mismatch, so `output_cm_mismatch` stays in the pending list.
