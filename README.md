@@ -53,7 +53,7 @@ resamp (the residue amplifier with its bias and CMFB) and comp2 are drawn, and e
 | Status bus and flag failures | 0 | 0 | `make logic` |
 | Unknown outputs after reset | 0 | 0 | `make reset` |
 
-The figures of every block, the layouts and their areas (resamp 12817 um², comp2 388 um²) are in `doc/datasheet.md`. Crossed corners are recorded in `doc/notes/crossed-corners.md` and the power-up runs in `doc/notes/powerup-runs.md`; both are make targets outside CI (`make crossings`, `make powerup CORNER=ss_cold`). The routed sequencer has 915 standard cells in 24605 um² of core (`make flow`). A whole-converter run takes about 11 to 15 CPU-minutes (`doc/notes/converter-cpu-time.md`) and a model run 4.0 to 5.5. The clean-clone `.ci/run` of commit 1611858, alone on the machine, took 5909 s (98 minutes) of wall time on 8 cores and 700 CPU-minutes, against the 30 minutes that CI aims at and the 240 CPU-minutes that two cores give in 120 minutes. The item stands in the pending list.
+The figures of every block, the layouts and their areas (resamp 12817 um², comp2 388 um²) are in `doc/datasheet.md`. Crossed corners are recorded in `doc/notes/crossed-corners.md` and the power-up runs in `doc/notes/powerup-runs.md`; both are make targets outside CI (`make crossings`, `make powerup CORNER=ss_cold`). The routed sequencer has 915 standard cells in 24605 um² of core (`make flow`). A whole-converter run takes about 11 to 15 CPU-minutes (`doc/notes/converter-cpu-time.md`, measured on an earlier machine) and a model run 1.8 to 2.8 CPU-minutes (CI run of 409d922). The clean-clone `.ci/run` of commit 409d922, alone on the machine with an empty HOME, took 2994 s (50 minutes) of wall time on 8 cores and 346 CPU-minutes (344 user, 3 system), against the 30 minutes that CI aims at and the 240 CPU-minutes that two cores give in 120 minutes. The item stands in the pending list.
 
 Rows that are not met yet, and blocks, faults and checks that are not built yet, are listed in `signoff/pending`, which CI prints.
 

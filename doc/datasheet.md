@@ -114,7 +114,7 @@ The whole converter was also run on a coherent sine (`make sine`: tt, no mismatc
 
 Without mismatch the transistors read 0.75 LSB higher than the model at every corner (`agree`: model -0.25 LSB, transistors +0.50 LSB). Over samples 1 to 5 both stay within ±0.5 LSB, and their means differ by 0.2 LSB at most. The cause of the difference without mismatch was not traced. The model has no charge injection of the bootstrapped and calibration switches, which calibration does not see either.
 
-A model run took 242 to 329 CPU-seconds in the CI run, almost all of it in ngspice, against the 1.5 CPU-minutes of the Motnull architecture's CI budget, which is open in the pending list.
+A model run took 108 to 168 CPU-seconds in the clean-clone CI run of 409d922, almost all of it in ngspice (242 to 329 in the run of 9f7cc1f, on a slower machine), against the 1.5 CPU-minutes of the Motnull architecture's CI budget, which is open in the pending list.
 
 ## Blocks
 

@@ -46,3 +46,7 @@ The clean-clone `.ci/run` of commit 2bfbd9e took 57.8 minutes of wall time and 3
 The clean-clone `.ci/run` of commit 9f7cc1f, with an empty HOME, printed 7280 s of wall time and 739 minutes of user and 4 minutes of system CPU time on 8 cores; 6540 s of the wall time were the converter configuration's spec check. Crossed-corner and power-up runs used two of the cores for most of that time, so the wall time is longer than CI alone would take. The model bench's 66 runs took 306 CPU-minutes, 142 of them for the two rows at 1.62 V and 85 C, which this revision added.
 
 A second clean-clone `.ci/run`, of commit 1611858 (whose changes since 9f7cc1f are documents only), ran alone on the machine with an empty HOME and exited 0. It printed 5909 s of wall time and 697 minutes of user and 3 minutes of system CPU time on 8 cores.
+
+## Same runs on another machine
+
+Two later clean-clone `.ci/run`s, of commits 9b75870 and 409d922 (documents and the pending list only since 1611858), ran alone with an empty HOME on a machine that reports 8 AMD EPYC cores, and exited 0 with the same run folders (66 model, 15 offset, 24 trim runs). They printed 2914 s of wall time with 343 minutes of user and 3 minutes of system CPU time, and 2994 s with 344 and 3 minutes. Nothing in the runs changed, so the halving is the machine. In the run of 409d922 the converter configuration's spec check took 2502 s, and the 66 model runs took 149 CPU-minutes together, 108 to 168 CPU-s each (`cpu_total_s` of each run's command log), of which at most 0.32 s is Python. On two cores of this machine the CI would take at least 173 minutes.
